@@ -1,0 +1,118 @@
+* Stacked core record
+* The core runs on its own bias and start-up. The 75 pF stands in for the buffer's input filter.
+
+Vdd vdd 0 {vdd} ac 1
+Xstartup vdd 0 pbias nbias vref_startup
+Xbias vdd 0 pbias nbias vref_bias
+Xcore vdd 0 pbias nbias vcore vref_core
+Cfilter vcore 0 75p
+
+* bias monitor, one unit mirror
+XPmon imon pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vmon imon 0 0.9
+
+.control
+set noaskquit
+
+* flicker and total noise at vcore, corner temperature
+op
+let ibias_ua = i(vmon)*1e6
+let vds_sink_mv = v(xcore.nsum)*1e3
+noise v(vcore) vdd dec 20 100 100k 1
+setplot noise2
+let vn_vcore_uv = onoise_total*1e6
+let acc = 0
+foreach unit a b c d e
+  let acc = acc + onoise_total.m.xcore.xmdiode_{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
+end
+let fl_diode_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b c d e f g h i j k l m n
+  let acc = acc + onoise_total.m.xcore.xmfollow_{$unit}.msky130_fd_pr__nfet_01v8_lvt.1overf^2
+end
+let fl_follow_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b c d e f g h
+  let acc = acc + onoise_total.m.xcore.xmsink_n{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
+end
+let fl_sink_n_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b c
+  let acc = acc + onoise_total.m.xcore.xmsink_p{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
+end
+let fl_sink_p_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b
+  let acc = acc + onoise_total.m.xcore.xpfeed_n{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+end
+let fl_feed_n_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b c d
+  let acc = acc + onoise_total.m.xcore.xpfeed_p{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+end
+let fl_feed_p_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b c d
+  let acc = acc + onoise_total.m.xcore.xpfollow_{$unit}.msky130_fd_pr__pfet_01v8.1overf^2
+end
+let fl_pfollow_uv = sqrt(acc)*1e6
+let acc = 0
+foreach unit a b
+  let acc = acc + onoise_total.m.xcore.xpdiode_{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
+end
+let fl_pdiode_uv = sqrt(acc)*1e6
+setplot op1
+
+* nsum and psum over temperature
+let temps = vector(6)
+compose temps values -40 -15 10 27 50 85
+let nsum = vector(6)
+let psum = vector(6)
+let vcore = vector(6)
+let index = 0
+foreach t -40 -15 10 27 50 85
+  option temp=$t
+  op
+  let op1.nsum[op1.index] = v(xcore.nsum)
+  let op1.psum[op1.index] = v(xcore.psum)
+  let op1.vcore[op1.index] = v(vcore)
+  let op1.index = op1.index + 1
+  setplot op1
+end
+let dvp = psum - nsum
+let nsum_m40_v = nsum[0]
+let nsum_27_v = nsum[3]
+let nsum_85_v = nsum[5]
+let dvp_m40_v = dvp[0]
+let dvp_27_v = dvp[3]
+let dvp_85_v = dvp[5]
+let nsum_slope_uvk = (nsum[5] - nsum[0])/125*1e6
+let dvp_slope_uvk = (dvp[5] - dvp[0])/125*1e6
+let nsum_85_mv = nsum[5]*1e3
+let vcore_27_v = vcore[3]
+let vcore_box_ppm = (vecmax(vcore) - vecmin(vcore))/vcore[3]/125*1e6
+
+* figures, only with a live bias
+let ok = ibias_ua gt 0.125 and ibias_ua lt 0.5
+let dead = 1 - ok
+foreach name ibias_ua vds_sink_mv nsum_m40_v nsum_27_v nsum_85_v dvp_m40_v dvp_27_v dvp_85_v nsum_slope_uvk dvp_slope_uvk nsum_85_mv vcore_27_v vcore_box_ppm
+  if ok
+    let value = $name
+    echo "$name = $&value"
+  end
+  if dead
+    echo "$name = nan"
+  end
+end
+setplot noise2
+foreach name vn_vcore_uv fl_diode_uv fl_follow_uv fl_sink_n_uv fl_sink_p_uv fl_feed_n_uv fl_feed_p_uv fl_pfollow_uv fl_pdiode_uv
+  if op1.ok
+    let value = $name
+    echo "$name = $&value"
+  end
+  if op1.dead
+    echo "$name = nan"
+  end
+end
+.endc
+.end

@@ -1,0 +1,41 @@
+* Start-up from a 10 us supply ramp, 1 uA load on 50 pF
+.include circuits/vref.spice
+.include benches/vref_dut.inc
+.param rload=800k
+
+.control
+set noaskquit
+option method=gear
+
+* final values from a separately settled operating point
+op
+let final_v = v(out)
+let final_bias_ua = i(vmonitor)*1e6
+let final_ok = final_v gt 0.684 and final_v lt 0.92 and final_bias_ua gt 0.125 and final_bias_ua lt 0.5
+set final_out = "$&final_v"
+set final_bias = "$&final_bias_ua"
+
+* last time outside 1% of each final value
+tran 0.2u 1000u
+let outside = abs(v(out) - $final_out) gt 0.01*abs($final_out)
+let settle_us = vecmax(outside*time)*1e6
+let bias_now = i(vmonitor)*1e6
+let bias_outside = abs(bias_now - $final_bias) gt 0.01*abs($final_bias)
+let bias_settle_us = vecmax(bias_outside*time)*1e6
+let ibias_ua = $final_bias
+let vout_final_v = $final_out
+
+* figures, only with a final value in the trim window and a live bias
+let live = $&op1.final_ok
+let dead = 1 - live
+foreach name ibias_ua vout_final_v settle_us bias_settle_us
+  if live
+    let value = $name
+    echo "$name = $&value"
+  end
+  if dead
+    echo "$name = nan"
+  end
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* Beta multiplier bias
+.subckt vref_bias vdd vss pbias nbias
+
+* pmos mirror
+XMmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, low threshold leaves room at 1.62 V and -40 C
+XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, sets pbias
+
+* nmos pair
+XMndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, sets nbias
+XMratio1 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight for a ratio of 8
+XMratio2 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio3 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio4 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio5 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio6 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio7 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+XMratio8 pbias nbias source vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, one of eight
+
+* degeneration resistor
+XRdegen1 source degen1 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ eight legs make 340 kohm for 0.25 uA
+XRdegen2 degen1 degen2 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen3 degen2 degen3 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen4 degen3 degen4 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen5 degen4 degen5 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen6 degen5 degen6 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen7 degen6 degen7 vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+XRdegen8 degen7 vss vss sky130_fd_pr__res_high_po w=0.69 l=90 $ one leg of eight
+
+* wire loads
+Cwire_pbias pbias vss 10f
+Cwire_nbias nbias vss 10f
+Cwire_source source vss 5f
+.ends vref_bias

@@ -1,0 +1,84 @@
+* Reference output buffer
+
+.subckt vref_buffer vdd vss pbias inp inn out
+
+* input tail
+* six units, 1.5 uA
+XPT1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* W/L 7.6 for weak inversion gm; 190 um2 for offset
+* Tie the pair bulk to vdd, not to tail. The body effect lifts tail and keeps the pair out of
+* triode on a fast hot part with inp near 0.21 V.
+XPINN mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XPINP drive inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+
+* mirror load
+* The source resistors set the load noise near 4kT/R, well under the pair's. Keep their drop
+* near 0.15 V so the pair stays saturated on a fast hot part with inp near 0.21 V.
+* lvt at W/L 20 holds the gate near 0.4 V
+XNM1 mirror mirror source1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNM2 drive mirror source2 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 200 kOhm each, 0.15 V at 0.75 uA
+XRS1 source1 vss vss sky130_fd_pr__res_high_po w=0.69 l=420
+XRS2 source2 vss vss sky130_fd_pr__res_high_po w=0.69 l=420
+
+* output stage
+* drive near 0.57 V at 3 uA
+XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 20 units, 5 uA
+XPO1 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO2 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO3 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO4 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO6 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO7 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO8 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO9 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO10 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO11 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO12 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO13 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO14 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO15 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO16 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO17 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO18 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO19 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO20 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* compensation
+* zero 4x above crossing
+XRZ drive zero vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 21 pF, crossing near 30 kHz
+XCC1 zero out sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCC2 zero out sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+
+* vcore filter
+* 76 pF at low corner
+XCF1 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF2 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF3 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF4 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF5 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF6 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF7 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+XCF8 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+
+* wire loads
+Cwire_tail tail vss 5f
+Cwire_mirror mirror vss 3f
+Cwire_drive drive vss 5f
+Cwire_source1 source1 vss 2f
+Cwire_source2 source2 vss 2f
+Cwire_zero zero vss 2f
+Cwire_inn inn vss 3f
+Cwire_out out vss 10f
+
+.ends vref_buffer

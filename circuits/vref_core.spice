@@ -1,0 +1,86 @@
+* Threshold-difference core
+
+.subckt vref_core vdd vss pbias nbias vcore
+
+* NMOS pair feed, two bias units
+XPfeed_na g1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XPfeed_nb g1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nfet_01v8 diode, five units
+XMdiode_a g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 um2 in all, its flicker dominates the core
+XMdiode_b g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode_c g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode_d g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdiode_e g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nfet_01v8_lvt follower, fourteen units
+* Bulk is its own p-well on deep n-well, tied to nsum, so that nsum moves one for one with dVN.
+XMfollow_a vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 14/5 sets the nsum slope and keeps the sink saturated at fast_hot
+XMfollow_b vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_c vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_d vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_e vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_f vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_g vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_h vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_i vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_j vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_k vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_l vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_m vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_n vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* nsum sink, eight units mirrored from the diode
+* Mirroring from g1 and not from nbias makes a bias-line current change move both
+* members of the NMOS pair together, so most of the bias noise cancels in nsum.
+XMsink_na nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L of a diode unit at four times its area, for flicker
+XMsink_nb nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_nc nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_nd nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_ne nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_nf nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_ng nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_nh nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PMOS pair feed, four bias units
+XPfeed_pa ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XPfeed_pb ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfeed_pc ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfeed_pd ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pfet_01v8 follower, four units
+XPfollow_a vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the lvt diode's W/L trims the PTAT part of dVP, L = 5 cuts the lvt corner shift
+XPfollow_b vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPfollow_c vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPfollow_d vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet_01v8_lvt diode, two units
+XPdiode_a psum psum ptop ptop sky130_fd_pr__pfet_01v8_lvt L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 um2 in all, shares the n-well at ptop
+XPdiode_b psum psum ptop ptop sky130_fd_pr__pfet_01v8_lvt L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* psum sink, three units mirrored from the diode
+XMsink_pa psum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the lvt diode on if the divider current falls
+XMsink_pb psum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsink_pc psum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* b divider, ten equal units
+* b = 2/10 of dVP from psum to nsum, 1.4 MOhm so that the divider draws about 0.33 uA.
+XRdiv1 psum div1 vss sky130_fd_pr__res_high_po w=0.35 l=140 $ 140 kOhm unit
+XRdiv2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv4 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv8 div7 vcore vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv9 vcore div9 vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRdiv10 div9 nsum vss sky130_fd_pr__res_high_po w=0.35 l=140
+
+* wire loads
+Cwire_g1 g1 vss 10f
+Cwire_nsum nsum vss 15f
+Cwire_ptop ptop vss 10f
+Cwire_psum psum vss 10f
+Cwire_vcore vcore vss 5f
+
+.ends vref_core

@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them.
+
+## Core noise set by the bias line
+
+With the nsum and psum sinks mirrored from nbias, the core bench (`signoff sim signoff/vref.toml core --corner tt`)
+gave 30.7 uVrms at vcore, about 99 uVrms at out, and 26 uVrms of it came from the bias block's nfet_01v8 diode.
+The cause is that nbias noise moved only the follower's current, while the diode's current came from pbias, so the
+two members of the NMOS pair did not move together. The sinks are now mirrored from the core's own diode (g1), in
+units of four times the bias unit's area, and the same bench gives 12.7 uVrms at vcore.
+
+## Core slope lost after the sink change
+
+Moving the sinks to g1 changed the branch currents, and the same bench then gave a dVP slope of only +31 uV/K
+against -36 uV/K on nsum, which would have needed b near 1.1. The follower grew from twelve to fourteen units and the
+pfet_01v8 follower shrank from six to four, which gives -18.7 and +94.6 uV/K and b = 0.2.
+
+## Trim search lost its comparison
+
+The first trim bench compared against a vector made before the next operating point, and ngspice put each
+operating point in a new plot, so the vector was gone and all 30 runs failed (`signoff sim signoff/vref.toml trim
+--corner slow_cold`). The search now keeps its state in control-language variables.
+
+## Noise bench read the wrong plot
+
+The noise bench asked for the plot noise2, but after the trim search's operating points the integrated noise plot
+has another number, and the run failed. The bench now reads the plot that the noise analysis leaves current.
+
+## Output noise over the limit
+
+The first whole-circuit noise run (`signoff run signoff/vref.toml`, noise bench) gave 167 uVrms at tt and 147 at
+slow_cold against 80. The noise bench's contributor split put 156 uVrms in the buffer, 100 uVrms from each device of
+its NMOS mirror load and 46 uVrms from each input device, because the weak-inversion mirror load has about the same
+gm as the input pair and the loop passes its white noise up to the 50 to 60 kHz crossing.
