@@ -21,7 +21,7 @@ proc result {label ok} {
 # rebuild the generated ladder and compare it with the committed one
 puts "== building the trim ladder from scripts/gen_trim.tcl, gain $gain"
 file mkdir build
-set status [catch {exec tclsh scripts/gen_trim.tcl $gain > build/vref_trim.spice 2>@1} output]
+set status [catch {exec tclsh scripts/gen_trim.tcl $gain > build/vref_trim.spice 2>@stderr} output]
 set same 0
 if {$status == 0} {
     set committed [open circuits/vref_trim.spice]
