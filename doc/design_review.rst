@@ -53,8 +53,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - serious
      - A vcore filter of eight MIM capacitors (85.6 pF typical) to vss inside the buffer, R_total of 0.5 MOhm.
        The noise bench measures at the corner's trimmed code.
-     - noise bench at tt and slow_cold, with its contributors by block. The noise row is not met yet and stands in
-       signoff/pending.
+     - noise bench at tt and slow_cold (noise), with its contributors by block.
    * - 7
      - At fast_hot nsum was below 4 UT, so the weak-inversion sink under it ran short.
      - moderate

@@ -45,7 +45,26 @@ every failing item stands in signoff/pending, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md from the CI run of .ci/run on a clean clone of commit 5054593 on 2026-12-25. Every figure comes from the schematic transistors with estimated wire loads, none from an extracted layout or from the model. Worst is the worst figure over the corners (tt, slow_cold and fast_hot) and, for the trim rows, the mean plus or minus 3 sigma of 30 mismatch samples. The two model rows are not measured yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current at 1.8 V and 27 C, load current excluded | at most 10 | 9.0732 | uA | tt | 9.0732 | 9.0732 | met on the schematic |
+| Output at the typical trim code, typical corner | at least 0.772, at most 0.828 | 0.80024 | V | tt | 0.80024 | 0.80024 | met on the schematic |
+| Output at the typical trim code lies within what the trim corrects, 14.6% low to 15.0% high | at least 0.684, at most 0.92 | 0.73114 | V | slow_cold | 0.73114 | 0.8697 | met on the schematic |
+| Box-method temperature coefficient, -40 to 85 C, typical trim code | at most 200 | 13.928 | ppm/C | fast_hot | 7.5827 | 13.928 | met on the schematic |
+| Box-method temperature coefficient, stretch goal | at most 100 | 13.928 | ppm/C | fast_hot | 7.5827 | 13.928 | met on the schematic (stretch) |
+| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 80 | 64.148 | uVrms | tt | 63.111 | 64.148 | met on the schematic |
+| Integrated output noise, stretch goal | at most 40 | 64.148 | uVrms | tt | 63.111 | 64.148 | missed on the schematic (stretch) |
+| Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.80933 | V | tt, 3sigma of 30 samples | 0.7984 | 0.80933 | met on the schematic |
+| Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79006 | V | fast_hot, 3sigma of 30 samples | 0.79006 | 0.79998 | met on the schematic |
+| Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.786 | V | tt, 3sigma of 30 samples | 0.71943 | 0.87986 | measured on the schematic (stretch) |
+| Supply rejection at 10 kHz, 2 pF load | at least 30 | 36.028 | dB | slow_cold | 36.028 | 37.226 | met on the schematic |
+| Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 79.411 | deg | slow_cold cload=50p | 79.411 | 93.108 | met on the schematic |
+| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 156.93 | us | slow_cold | 103.1 | 156.93 | met on the schematic |
+| Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 19.327 | us | slow_cold | 17.7 | 19.327 | met on the schematic |
+| Largest output difference, model against transistors | at most 2 |  | mV |  |  |  | not measured |
+| Integrated noise difference, model against transistors | at most 2 |  | dB |  |  |  | not measured |
 
 ## Open items
 

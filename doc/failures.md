@@ -33,3 +33,11 @@ The first whole-circuit noise run (`signoff run signoff/vref.toml`, noise bench)
 slow_cold against 80. The noise bench's contributor split put 156 uVrms in the buffer, 100 uVrms from each device of
 its NMOS mirror load and 46 uVrms from each input device, because the weak-inversion mirror load has about the same
 gm as the input pair and the loop passes its white noise up to the 50 to 60 kHz crossing.
+
+The buffer was reworked for noise. Its input pair is now W=38 L=5 in weak inversion at 1.5 uA, which raises its gm,
+and its mirror load is nfet_01v8_lvt with 200 kOhm res_high_po source resistors, which take its gm well below the
+pair's. Two 73 um MIM capacitors in parallel (about 21 pF) keep the loop stable with the larger gm and put the
+crossing near 20 to 45 kHz. The CI run named in the README gives 64.1 uVrms at tt and 63.1 at slow_cold, a phase
+margin of at least 79.4 degrees and 36.0 dB of supply rejection at 10 kHz. The stretch figure of 40 uVrms is still
+missed, since the bias (29.7 uVrms), the core (36.5) and the ladder (27.2) give 54 uVrms together at tt in that
+run's contributor split.
