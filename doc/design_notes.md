@@ -27,8 +27,9 @@ first stage runs at 1.5 uA instead of 1.0 uA, because at 1.0 uA its input pair a
 The noise bench's contributor split in the CI run named in the README gives, at tt and code 32, 36.5 uVrms from the
 core, 34.0 from the buffer, 29.7 from the bias, 27.2 from the ladder and its switches, and 64.1 in all, against the
 budget's 64. The bias line is well over its 10 uVrms, mostly from the bias block's two unit diodes (16.5 uVrms from
-the pfet_01v8_lvt diode and 15.7 from the nfet_01v8 diode). The core line (30 and 20 uVrms for the pairs and the
-divider) holds, and the buffer and ladder lines hold.
+the pfet_01v8_lvt diode and 15.7 from the nfet_01v8 diode). The core gives 36.5 uVrms against the 36 that its two lines
+(30 for the pairs and 20 for the divider) add up to, so it is just over. The buffer (35) and ladder lines (40 and
+10) hold.
 
 ## Bias branch headroom
 
