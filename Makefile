@@ -1,6 +1,6 @@
 # rodvth threshold-difference reference
 
-TRIM_GAIN := 3.22
+TRIM_GAIN := 3.36
 TCLSH := tclsh
 
 .PHONY: all sim test trim clean

@@ -4,8 +4,12 @@
 Vdd vdd 0 {vdd} ac 1
 Xstartup vdd 0 pbias nbias vref_startup
 Xbias vdd 0 pbias nbias vref_bias
-Xcore vdd 0 pbias nbias vcore vref_core
+Xcore vdd 0 pbias nbias rail vcore vref_core
 Cfilter vcore 0 75p
+
+* rail held at the trimmed output through the buffer's closed-loop impedance
+Vrail rail_source 0 0.8
+Rrail rail_source rail 1k
 
 * bias monitor, one unit mirror
 XPmon imon pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,7 +31,7 @@ foreach unit a b c d e
 end
 let fl_diode_uv = sqrt(acc)*1e6
 let acc = 0
-foreach unit a b c d e f g h i j k l m n
+foreach unit a b c d e f g h i j k l m
   let acc = acc + onoise_total.m.xcore.xmfollow_{$unit}.msky130_fd_pr__nfet_01v8_lvt.1overf^2
 end
 let fl_follow_uv = sqrt(acc)*1e6

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Xstartup vdd 0 pbias nbias vref_startup
 Xbias vdd 0 pbias nbias vref_bias
-Xcore vdd 0 pbias nbias vcore vref_core
+Xcore vdd 0 pbias nbias out vcore vref_core
 Xbuffer vdd 0 pbias vcore inn out vref_buffer
 Xtrim vdd 0 out fb trim0 trim1 trim2 trim3 trim4 trim5 vref_trim
 
@@ -61,6 +61,8 @@ foreach load 0 1u
     if $ib gt $bias_high
       set bias_high = "$ib"
     end
+    let ino = @m.xbuffer.xno.msky130_fd_pr__nfet_01v8[id]*1e6
+    echo "case code $trim load $load: output nmos $&ino uA, out $&v(out) V"
     ac dec 50 10 1e8
     let loop_gain = -v(fb)/v(inn)
     let magnitude_db = db(loop_gain)

@@ -31,7 +31,9 @@ XRS2 source2 vss vss sky130_fd_pr__res_high_po w=0.69 l=420
 * output stage
 * drive near 0.57 V at 3 uA
 XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 20 units, 5 uA
+* 24 units, 6 uA
+* Feeds the ladder, the core follower on rail and 1 uA of load, and leaves the
+* NMOS over 1 uA at slow_cold, code 63.
 XPO1 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO2 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO3 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,6 +54,10 @@ XPO17 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58
 XPO18 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO19 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO20 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO21 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO22 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO23 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPO24 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * compensation
 * zero 4x above crossing

@@ -1,6 +1,6 @@
 * Threshold-difference core
 
-.subckt vref_core vdd vss pbias nbias vcore
+.subckt vref_core vdd vss pbias nbias rail vcore
 
 * NMOS pair feed, two bias units
 XPfeed_na g1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
@@ -15,20 +15,20 @@ XMdiode_e g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd
 
 * nfet_01v8_lvt follower, fourteen units
 * Bulk is its own p-well on deep n-well, tied to nsum, so that nsum moves one for one with dVN.
-XMfollow_a vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 14/5 sets the nsum slope and keeps the sink saturated at fast_hot
-XMfollow_b vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_c vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_d vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_e vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_f vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_g vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_h vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_i vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_j vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_k vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_l vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_m vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfollow_n vdd g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Drains and the deep n-well hang on rail (out at the top level), which keeps the supply off nsum.
+XMfollow_a rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ k = 14/5 sets the nsum slope and keeps the sink saturated at fast_hot
+XMfollow_b rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_c rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_d rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_e rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_f rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_g rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_h rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_i rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_j rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_k rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_l rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_m rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nsum sink, eight units mirrored from the diode
 * Mirroring from g1 and not from nbias makes a bias-line current change move both
