@@ -1,6 +1,6 @@
 # rodvth threshold-difference reference
 
-TRIM_GAIN := 3.36
+TRIM_GAIN := 3.30
 TCLSH := tclsh
 
 .PHONY: all sim test trim clean

@@ -1,6 +1,8 @@
 * Stacked core record
 * The core runs on its own bias and start-up. The 75 pF stands in for the buffer's input filter.
 
+.include benches/windows.inc
+
 Vdd vdd 0 {vdd} ac 1
 Xstartup vdd 0 pbias nbias vref_startup
 Xbias vdd 0 pbias nbias vref_bias
@@ -31,7 +33,7 @@ foreach unit a b c d e
 end
 let fl_diode_uv = sqrt(acc)*1e6
 let acc = 0
-foreach unit a b c d e f g h i j k l m
+foreach unit a b c d e f g h i j k l m n
   let acc = acc + onoise_total.m.xcore.xmfollow_{$unit}.msky130_fd_pr__nfet_01v8_lvt.1overf^2
 end
 let fl_follow_uv = sqrt(acc)*1e6
@@ -95,9 +97,12 @@ let dvp_slope_uvk = (dvp[5] - dvp[0])/125*1e6
 let nsum_85_mv = nsum[5]*1e3
 let vcore_27_v = vcore[3]
 let vcore_box_ppm = (vecmax(vcore) - vecmin(vcore))/vcore[3]/125*1e6
+let vcore_min_v = vecmin(vcore)
+let vcore_max_v = vecmax(vcore)
 
-* figures, only with a live bias
-let ok = ibias_ua gt 0.125 and ibias_ua lt 0.5
+* figures, only with a live bias and vcore inside its window at every temperature
+let ok = ibias_ua ge bias_low and ibias_ua le bias_high
+let ok = ok and vcore_min_v ge vcore_low and vcore_max_v le vcore_high
 let dead = 1 - ok
 foreach name ibias_ua vds_sink_mv nsum_m40_v nsum_27_v nsum_85_v dvp_m40_v dvp_27_v dvp_85_v nsum_slope_uvk dvp_slope_uvk nsum_85_mv vcore_27_v vcore_box_ppm
   if ok

@@ -1,6 +1,7 @@
 * Output noise at the trimmed code, 100 Hz to 100 kHz, 50 pF
 .include circuits/vref.spice
 .include benches/vref_dut.inc
+.include benches/windows.inc
 .nodeset v(xdut.pbias)={vdd-0.45} v(xdut.nbias)=0.45
 
 .control
@@ -14,9 +15,10 @@ set corner_temp = "$&corner_temp"
 set corner_vdd = "$&corner_vdd"
 
 * trim condition
-option temp=27
+* Every reset restores the corner's temperature, so the trim temperature is set after each one.
 alterparam vdd=1.8
 reset
+option temp=27
 
 * successive approximation, the output rises with the code
 set code = 0
@@ -25,6 +27,7 @@ foreach bit 32 16 8 4 2 1
   set trial = "$&trial"
   alterparam code=$trial
   reset
+  option temp=27
   op
   let low = v(out) lt 0.8
   if low
@@ -35,6 +38,7 @@ end
 * keep the neighbour that lands closer to 0.8 V
 alterparam code=$code
 reset
+option temp=27
 op
 let below = 0.8 - v(out)
 set below = "$&below"
@@ -43,22 +47,34 @@ if next lt 64
   set next = "$&next"
   alterparam code=$next
   reset
+  option temp=27
   op
   let above = v(out) - 0.8
   if above lt $below
     set code = "$next"
   end
 end
+* trim point at the chosen code
 alterparam code=$code
+reset
+option temp=27
+op
+let trim_temp_c = v(temperature)
+let trim_vdd_v = v(vdd)
+set trim_temp = "$&trim_temp_c"
+set trim_vdd = "$&trim_vdd_v"
 
 * measure at the corner, at its own code
-option temp=$corner_temp
 alterparam vdd=$corner_vdd
 reset
+option temp=$corner_temp
 op
+let live = i(vmonitor)*1e6 ge bias_low and i(vmonitor)*1e6 le bias_high
+let live = live and v(out) ge out_low and v(out) le out_high
+let live = live and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
+set live = "$&live"
 let ibias_ua = i(vmonitor)*1e6
 let vout_v = v(out)
-let trim_code = $code
 set bias = "$&ibias_ua"
 set vout = "$&vout_v"
 noise v(out) vdd dec 20 100 100k 1
@@ -67,11 +83,13 @@ let vn_uvrms = onoise_total*1e6
 let ibias_ua = $bias
 let vout_v = $vout
 let trim_code = $code
+let trim_temp_c = $trim_temp
+let trim_vdd_v = $trim_vdd
 
-* figures, only with a live bias
-let live = ibias_ua gt 0.125 and ibias_ua lt 0.5
+* figures, only with a live circuit
+let live = $live
 let dead = 1 - live
-foreach name ibias_ua trim_code vout_v vn_uvrms
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_v vn_uvrms
   if live
     let value = $name
     echo "$name = $&value"

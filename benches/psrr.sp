@@ -1,6 +1,7 @@
 * Supply rejection at 10 kHz at the trimmed code, 2 pF
 .include circuits/vref.spice
 .include benches/vref_dut.inc
+.include benches/windows.inc
 .param cload=2p
 .nodeset v(xdut.pbias)={vdd-0.45} v(xdut.nbias)=0.45
 
@@ -15,9 +16,10 @@ set corner_temp = "$&corner_temp"
 set corner_vdd = "$&corner_vdd"
 
 * trim condition
-option temp=27
+* Every reset restores the corner's temperature, so the trim temperature is set after each one.
 alterparam vdd=1.8
 reset
+option temp=27
 
 * successive approximation, the output rises with the code
 set code = 0
@@ -26,6 +28,7 @@ foreach bit 32 16 8 4 2 1
   set trial = "$&trial"
   alterparam code=$trial
   reset
+  option temp=27
   op
   let low = v(out) lt 0.8
   if low
@@ -36,6 +39,7 @@ end
 * keep the neighbour that lands closer to 0.8 V
 alterparam code=$code
 reset
+option temp=27
 op
 let below = 0.8 - v(out)
 set below = "$&below"
@@ -44,34 +48,79 @@ if next lt 64
   set next = "$&next"
   alterparam code=$next
   reset
+  option temp=27
   op
   let above = v(out) - 0.8
   if above lt $below
     set code = "$next"
   end
 end
+* trim point at the chosen code
 alterparam code=$code
+reset
+option temp=27
+op
+let trim_temp_c = v(temperature)
+let trim_vdd_v = v(vdd)
+set trim_temp = "$&trim_temp_c"
+set trim_vdd = "$&trim_vdd_v"
 
 * measure at the corner, at its own code
-option temp=$corner_temp
 alterparam vdd=$corner_vdd
 reset
+option temp=$corner_temp
 op
+let live = i(vmonitor)*1e6 ge bias_low and i(vmonitor)*1e6 le bias_high
+let live = live and v(out) ge out_low and v(out) le out_high
+let live = live and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
+set live = "$&live"
 let ibias_ua = i(vmonitor)*1e6
 let vout_v = v(out)
 set bias = "$&ibias_ua"
 set vout = "$&vout_v"
 ac dec 20 100 1meg
+meas ac gain_1k find vdb(out) at=1k
 meas ac gain_10k find vdb(out) at=10k
+let psrr_1k_db = -gain_1k
 let psrr_10k_db = -gain_10k
+set psrr_1k = "$&psrr_1k_db"
+set psrr_10k = "$&psrr_10k_db"
+
+* line sensitivity at 27 C across the supply range
+set line_max = 0
+set line_min = 10
+foreach supply 1.62 1.98
+  alterparam vdd=$supply
+  reset
+  option temp=27
+  op
+  let vo = v(out)
+  if vo gt $line_max
+    set line_max = "$&vo"
+  end
+  if vo lt $line_min
+    set line_min = "$&vo"
+  end
+  let inside = i(vmonitor)*1e6 ge bias_low and i(vmonitor)*1e6 le bias_high
+  let inside = inside and vo ge out_low and vo le out_high
+  let inside = inside and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
+  if inside eq 0
+    set live = 0
+  end
+end
+let line_mv_per_v = ($line_max - $line_min)/0.36*1e3
+
+* figures, only with a live circuit
 let ibias_ua = $bias
 let vout_v = $vout
 let trim_code = $code
-
-* figures, only with a live bias
-let live = ibias_ua gt 0.125 and ibias_ua lt 0.5
+let trim_temp_c = $trim_temp
+let trim_vdd_v = $trim_vdd
+let psrr_1k_db = $psrr_1k
+let psrr_10k_db = $psrr_10k
+let live = $live
 let dead = 1 - live
-foreach name ibias_ua trim_code vout_v psrr_10k_db
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_v psrr_1k_db psrr_10k_db line_mv_per_v
   if live
     let value = $name
     echo "$name = $&value"

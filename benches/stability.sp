@@ -2,6 +2,7 @@
 .param code=32 iload=0 cload=50p
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
+.include benches/windows.inc
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vdd vdd 0 {vdd}
@@ -45,8 +46,8 @@ set noaskquit
 
 * every code and load inside this load capacitance
 set pm_min = 1000
-set bias_low = 1000
-set bias_high = 0
+set nmos_min = 1000
+set live = 1
 foreach load 0 1u
   foreach trim 0 32 63
     alterparam code=$trim
@@ -55,14 +56,19 @@ foreach load 0 1u
     op
     let ib = i(vmonitor)*1e6
     set ib = "$&ib"
-    if $ib lt $bias_low
-      set bias_low = "$ib"
+
+    * out referred to the typical code, so that every code meets the same window
+    let typical = v(out)*(1 - 0.0047*($trim - 32))
+    let inside = ib ge bias_low and ib le bias_high and typical ge out_low and typical le out_high
+    let inside = inside and v(vcore) ge vcore_low and v(vcore) le vcore_high
+    if inside eq 0
+      set live = 0
     end
-    if $ib gt $bias_high
-      set bias_high = "$ib"
+    let nmos = @m.xbuffer.xno.msky130_fd_pr__nfet_01v8[id]*1e6
+    echo "case code $trim load $load: output nmos $&nmos uA, out $&v(out) V"
+    if nmos lt $nmos_min
+      set nmos_min = "$&nmos"
     end
-    let ino = @m.xbuffer.xno.msky130_fd_pr__nfet_01v8[id]*1e6
-    echo "case code $trim load $load: output nmos $&ino uA, out $&v(out) V"
     ac dec 50 10 1e8
     let loop_gain = -v(fb)/v(inn)
     let magnitude_db = db(loop_gain)
@@ -77,12 +83,13 @@ foreach load 0 1u
   end
 end
 
-* figures, only with a live bias in every case
+* figures, only with a live circuit in every case
 let pm_deg = $pm_min
-let ibias_ua = $bias_low
-let live = $bias_low gt 0.125 and $bias_high lt 0.5
+let nmos_min_ua = $nmos_min
+let ibias_ua = $ib
+let live = $live
 let dead = 1 - live
-foreach name ibias_ua pm_deg
+foreach name ibias_ua nmos_min_ua pm_deg
   if live
     let value = $name
     echo "$name = $&value"

@@ -1,6 +1,7 @@
 * Start-up from a 10 us supply ramp, 1 uA load on 50 pF
 .include circuits/vref.spice
 .include benches/vref_dut.inc
+.include benches/windows.inc
 .param rload=800k
 
 .control
@@ -11,7 +12,9 @@ option method=gear
 op
 let final_v = v(out)
 let final_bias_ua = i(vmonitor)*1e6
-let final_ok = final_v gt 0.684 and final_v lt 0.92 and final_bias_ua gt 0.125 and final_bias_ua lt 0.5
+let final_ok = final_v ge out_low and final_v le out_high
+let final_ok = final_ok and final_bias_ua ge bias_low and final_bias_ua le bias_high
+let final_ok = final_ok and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
 set final_out = "$&final_v"
 set final_bias = "$&final_bias_ua"
 
@@ -25,7 +28,7 @@ let bias_settle_us = vecmax(bias_outside*time)*1e6
 let ibias_ua = $final_bias
 let vout_final_v = $final_out
 
-* figures, only with a final value in the trim window and a live bias
+* figures, only with a live circuit at the final point
 let live = $&op1.final_ok
 let dead = 1 - live
 foreach name ibias_ua vout_final_v settle_us bias_settle_us

@@ -1,21 +1,27 @@
 * Trim at 27 C and 1.8 V, then sweep temperature and supply
 .include circuits/vref.spice
 .include benches/vref_dut.inc
+.include benches/windows.inc
 .nodeset v(xdut.pbias)={vdd-0.45} v(xdut.nbias)=0.45
 
 .control
 set noaskquit
 
 * untrimmed output at the trim condition
-option temp=27
+* Every reset restores the corner's temperature, so the trim temperature is set after each one.
 alterparam vdd=1.8
 alterparam code=32
 reset
+option temp=27
 op
 let vout_untrimmed_v = v(out)
 let ibias_ua = i(vmonitor)*1e6
+let live = ibias_ua ge bias_low and ibias_ua le bias_high
+let live = live and v(out) ge out_low and v(out) le out_high
+let live = live and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
 set untrimmed = "$&vout_untrimmed_v"
 set bias = "$&ibias_ua"
+set live = "$&live"
 
 * successive approximation, the output rises with the code
 set code = 0
@@ -24,6 +30,7 @@ foreach bit 32 16 8 4 2 1
   set trial = "$&trial"
   alterparam code=$trial
   reset
+  option temp=27
   op
   let low = v(out) lt 0.8
   if low
@@ -34,6 +41,7 @@ end
 * keep the neighbour that lands closer to 0.8 V
 alterparam code=$code
 reset
+option temp=27
 op
 let below = 0.8 - v(out)
 set below = "$&below"
@@ -42,13 +50,25 @@ if next lt 64
   set next = "$&next"
   alterparam code=$next
   reset
+  option temp=27
   op
   let above = v(out) - 0.8
   if above lt $below
     set code = "$next"
   end
 end
+
+* trim point at the chosen code
 alterparam code=$code
+reset
+option temp=27
+op
+let trim_temp_c = v(temperature)
+let trim_vdd_v = v(vdd)
+let vout_trimmed_v = v(out)
+set trim_temp = "$&trim_temp_c"
+set trim_vdd = "$&trim_vdd_v"
+set trimmed = "$&vout_trimmed_v"
 
 * sweep temperature and supply at the trimmed code
 set vmax = 0
@@ -61,30 +81,32 @@ foreach supply 1.62 1.8 1.98
     op
     let vo = v(out)
     let ib = i(vmonitor)*1e6
+    let inside = ib ge bias_low and ib le bias_high and vo ge out_low and vo le out_high
+    let inside = inside and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
     if vo gt $vmax
       set vmax = "$&vo"
     end
     if vo lt $vmin
       set vmin = "$&vo"
     end
-    if ib lt 0.125
-      set bias = 0
-    end
-    if ib gt 0.5
-      set bias = 0
+    if inside eq 0
+      set live = 0
     end
   end
 end
 
-* figures, only with a live bias at every point
+* figures, only with a live circuit at every point
 let ibias_ua = $bias
 let vout_untrimmed_v = $untrimmed
+let vout_trimmed_v = $trimmed
 let vout_max_v = $vmax
 let vout_min_v = $vmin
 let trim_code = $code
-let live = ibias_ua gt 0.125 and ibias_ua lt 0.5
+let trim_temp_c = $trim_temp
+let trim_vdd_v = $trim_vdd
+let live = $live
 let dead = 1 - live
-foreach name ibias_ua trim_code vout_untrimmed_v vout_max_v vout_min_v
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_untrimmed_v vout_trimmed_v vout_max_v vout_min_v
   if live
     let value = $name
     echo "$name = $&value"

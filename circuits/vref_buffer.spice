@@ -13,10 +13,10 @@ XPT6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58
 
 * input pair
 * W/L 7.6 for weak inversion gm; 190 um2 for offset
-* Tie the pair bulk to vdd, not to tail. The body effect lifts tail and keeps the pair out of
-* triode on a fast hot part with inp near 0.21 V.
-XPINN mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
-XPINP drive inp tail vdd sky130_fd_pr__pfet_01v8_lvt L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+* pfet_01v8 in its own well tied to tail. The higher threshold keeps the pair saturated on a fast
+* hot part without a bulk at vdd, whose gate-bulk capacitance put supply ripple straight onto vcore.
+XPINN mirror inn tail tail sky130_fd_pr__pfet_01v8 L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XPINP drive inp tail tail sky130_fd_pr__pfet_01v8 L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
 * mirror load
 * The source resistors set the load noise near 4kT/R, well under the pair's. Keep their drop

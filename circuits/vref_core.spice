@@ -2,9 +2,18 @@
 
 .subckt vref_core vdd vss pbias nbias rail vcore
 
-* NMOS pair feed, two bias units
-XPfeed_na g1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-XPfeed_nb g1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feed cascode bias
+* A wide pfet_01v8 diode sits a threshold difference below pbias, which leaves each feed at least
+* 0.19 V and each cascode 0.13 V at slow_cold over temperature. Its sink comes from nbias, so that
+* the cascodes add no zero-current state.
+XPcascode_ref pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMcascode_ref pcascode nbias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit
+
+* NMOS pair feed, two bias units, cascoded
+XPfeed_na feed_na pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XPfeed_nb feed_nb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPcascode_na g1 pcascode feed_na vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 2, deep in weak inversion so it saturates in 0.1 V
+XPcascode_nb g1 pcascode feed_nb vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nfet_01v8 diode, five units
 XMdiode_a g1 g1 vss vss sky130_fd_pr__nfet_01v8 L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 um2 in all, its flicker dominates the core
@@ -29,6 +38,7 @@ XMfollow_j rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 a
 XMfollow_k rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfollow_l rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfollow_m rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfollow_n rail g1 nsum nsum sky130_fd_pr__nfet_01v8_lvt L=10 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nsum sink, eight units mirrored from the diode
 * Mirroring from g1 and not from nbias makes a bias-line current change move both
@@ -42,11 +52,17 @@ XMsink_nf nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 
 XMsink_ng nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsink_nh nsum g1 vss vss sky130_fd_pr__nfet_01v8 L=20 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS pair feed, four bias units
-XPfeed_pa ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
-XPfeed_pb ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPfeed_pc ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPfeed_pd ptop pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS pair feed, four bias units, cascoded
+* Only 0.35 V lies between ptop and vdd at slow_cold, where a lone feed runs on the knee of its
+* output curve at 6 %/V and the follower takes all of that change.
+XPfeed_pa feed_pa pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+XPfeed_pb feed_pb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfeed_pc feed_pc pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfeed_pd feed_pd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPcascode_pa ptop pcascode feed_pa vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcascode_pb ptop pcascode feed_pb vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcascode_pc ptop pcascode feed_pc vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPcascode_pd ptop pcascode feed_pd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet_01v8 follower, four units
 XPfollow_a vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the lvt diode's W/L trims the PTAT part of dVP, L = 5 cuts the lvt corner shift
@@ -82,5 +98,6 @@ Cwire_nsum nsum vss 15f
 Cwire_ptop ptop vss 10f
 Cwire_psum psum vss 10f
 Cwire_vcore vcore vss 5f
+Cwire_pcascode pcascode vss 5f
 
 .ends vref_core
