@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added one case
-on the start-up bench. Each finding is listed below with the fix that the design took and the test or run in this
+on the start-up bench. The first landing was then reviewed as built, which added findings 11 to 21. Each finding is listed below with the fix that the design took and the test or run in this
 project that covers it. Rows named there are the specification's rows in signoff/vref.limits.toml, judged by
 ``signoff run signoff/vref.toml``.
 
@@ -34,7 +34,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - A gain span of +-15% corrects only 12.7% low, and the ss shift of dVP with 3-sigma mismatch exceeds it.
      - serious
      - Equal tap spacing (scripts/gen_trim.tcl), b = 0.2, the PMOS pair at L = 5 um, buffer input devices of
-       104 um2, core pair members of 40 um2 or more.
+       190 um2 (W=38 L=5), core pair members of 40 um2 or more.
      - vout_in_trim_range at every corner, trimmed_low at three corners with 30 seeds.
    * - 4
      - The trimmed-error budget took half the temperature box, but trimming at the vertex puts the whole box on
@@ -78,3 +78,79 @@ project that covers it. Rows named there are the specification's rows in signoff
      - The final value comes from a separate operating point, must lie in 0.684 to 0.92 V, and the bench prints
        the last time the output is outside 1% of it.
      - startup bench (startup, bias_startup), planted fault startup_never_injects.
+   * - 11
+     - ngspice's ``reset`` restores the corner's ``.temp``, and the trim, noise and psrr benches set the trim
+       temperature before it, so slow_cold was trimmed at -40 C and fast_hot at 85 C.
+     - serious
+     - Every bench sets ``option temp=27`` after each reset of its trim search, and prints the die temperature
+       (trim_temp_c) and supply (trim_vdd_v) at the trimmed code's operating point.
+     - trim_temperature, trim_supply, noise_trim_temperature, noise_trim_supply, psrr_trim_temperature and
+       psrr_trim_supply at every corner (27 C and 1.8 V).
+   * - 12
+     - noise, psrr, tc and iq printed their figures whenever the bias was live, so a dead core or an output stuck
+       at a rail read a few uVrms of noise and over 30 dB of rejection.
+     - moderate
+     - Every bench prints its figures only while the bias copy, vcore and out lie in the windows of
+       benches/windows.inc (bias 0.125 to 0.5 uA, vcore 0.19 to 0.29 V, out 0.684 to 0.92 V referred to code
+       32). Otherwise it prints nan.
+     - planted fault buffer_inputs_swapped, which latches out at a rail with a live bias and must fail psrr. A
+       run of psrr and iq at tt on a patched copy printed no figures, where the ungated bench would have read
+       76.7 dB at 1 kHz and 70.8 dB at 10 kHz with out at 7 mV.
+   * - 13
+     - Nothing measured whether the start-up's injector is off in normal operation, or what the pull-up draws
+       (15 mV on kick and 70 nA at fast_hot in an independent run, against the plan's 50 nA).
+     - moderate
+     - See the start-up entry in doc/failures.md.
+     - startup bench, rows startup_injector_off and startup_pullup at every corner.
+   * - 14
+     - A supply dip to 0.5 V for 50 us made out overshoot its final value by 19% at slow_cold before it
+       settled, and dips to 0 V and 0.3 V overshot at tt too.
+     - serious
+     - See the brown-out entry in doc/failures.md.
+     - brownout bench (dips to 0, 0.3 and 0.5 V and an output short to vss), rows brownout_overshoot and
+       brownout_recovery at every corner.
+   * - 15
+     - The nfet_01v8 diode sat in the substrate and the nfet_01v8_lvt follower in a p-well on deep n-well, so
+       the two members of the NMOS pair had unequal well surroundings.
+     - moderate
+     - Both members sit in p-wells of their own on one deep n-well, interleaved about one centroid with dummy
+       wells (doc/vref_core_layout.md).
+     - LVS of the drawn core (signoff/vref_core.toml) and the extracted rows.
+   * - 16
+     - The ten 73 um MIM capacitors exceed the kit generator's 30 um, and the ladder's 220 segments take about
+       0.06 mm2.
+     - moderate
+     - Neither block is drawn in this release. The capacitors are split when the buffer is drawn.
+     - none yet, since the buffer and ladder stay schematic.
+   * - 17
+     - The follower's drain on vdd carried 20.6 of the 20.7 mV/V of line sensitivity at out and limited the
+       supply rejection to 34 dB below 10 kHz.
+     - serious
+     - The core has a port, rail, that carries the follower's drains and its deep n-well, wired to out. With
+       the drain on out, the supply rejection at 1 kHz was still 49 dB at slow_cold, set by the feeds' weak
+       output resistance near their knee and by the input pair's gate-bulk capacitance to vdd. The bias ratio
+       devices and both core feeds are cascoded, and the input pair is pfet_01v8 in its own well (doc/failures.md).
+     - psrr, psrr_1k (at least 55 dB) and line_sensitivity (at most 1 mV/V) at every corner.
+   * - 18
+     - With rail on out, the follower's current comes from the output source, and the output NMOS kept only
+       0.61 uA at slow_cold, code 63, with 1 uA of load.
+     - serious
+     - The output source has 24 bias units instead of 20, which leaves the NMOS 1.41 uA there.
+     - output_nmos_current (stability bench, least over codes 0, 32 and 63 with 0 and 1 uA) at every corner.
+   * - 19
+     - b was chosen for the follower's old drain voltage, and the box coefficient rose to 30 to 41 ppm/C.
+     - moderate
+     - The core was recorded again with rail at 0.8 V, and b, k and G0 chosen again (doc/core_record.md).
+     - core bench, tempco at three corners.
+   * - 20
+     - vcore moves with out, so out = vcore / r no longer holds exactly, and benches that run the core with rail
+       on vdd read vcore high.
+     - moderate
+     - The core bench holds rail at 0.8 V through 1 kOhm, and the stability bench wires rail to out.
+     - core bench, stability. The model's handling is for the model's release.
+   * - 21
+     - A deep n-well tied to vdd couples the supply into nsum through its junction, which a capacitance-only
+       extraction does not show.
+     - moderate
+     - The deep n-well is tied to rail in the layout.
+     - LVS of the drawn core, and doc/vref_core_layout.md states the tie.
