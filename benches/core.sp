@@ -1,5 +1,7 @@
 * Stacked core record
 * The core runs on its own bias and start-up. The 75 pF stands in for the buffer's input filter.
+.include circuits/vref_bias.spice
+.include circuits/vref_startup.spice
 
 Vdd vdd 0 {vdd} ac 1
 Xstartup vdd 0 pbias nbias vref_startup
@@ -18,53 +20,13 @@ Vmon imon 0 0.9
 .control
 set noaskquit
 
-* flicker and total noise at vcore, corner temperature
+* total noise at vcore, corner temperature
 op
 let ibias_ua = i(vmon)*1e6
 let vds_sink_mv = v(xcore.nsum)*1e3
 noise v(vcore) vdd dec 20 100 100k 1
 setplot noise2
 let vn_vcore_uv = onoise_total*1e6
-let acc = 0
-foreach unit a b c d e
-  let acc = acc + onoise_total.m.xcore.xmdiode_{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
-end
-let fl_diode_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b c d e f g h i j k l m
-  let acc = acc + onoise_total.m.xcore.xmfollow_{$unit}.msky130_fd_pr__nfet_01v8_lvt.1overf^2
-end
-let fl_follow_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b c d e f g h
-  let acc = acc + onoise_total.m.xcore.xmsink_n{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
-end
-let fl_sink_n_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b c
-  let acc = acc + onoise_total.m.xcore.xmsink_p{$unit}.msky130_fd_pr__nfet_01v8.1overf^2
-end
-let fl_sink_p_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b
-  let acc = acc + onoise_total.m.xcore.xpfeed_n{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
-end
-let fl_feed_n_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b c d
-  let acc = acc + onoise_total.m.xcore.xpfeed_p{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
-end
-let fl_feed_p_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b c d
-  let acc = acc + onoise_total.m.xcore.xpfollow_{$unit}.msky130_fd_pr__pfet_01v8.1overf^2
-end
-let fl_pfollow_uv = sqrt(acc)*1e6
-let acc = 0
-foreach unit a b
-  let acc = acc + onoise_total.m.xcore.xpdiode_{$unit}.msky130_fd_pr__pfet_01v8_lvt.1overf^2
-end
-let fl_pdiode_uv = sqrt(acc)*1e6
 setplot op1
 
 * nsum and psum over temperature
@@ -109,7 +71,7 @@ foreach name ibias_ua vds_sink_mv nsum_m40_v nsum_27_v nsum_85_v dvp_m40_v dvp_2
   end
 end
 setplot noise2
-foreach name vn_vcore_uv fl_diode_uv fl_follow_uv fl_sink_n_uv fl_sink_p_uv fl_feed_n_uv fl_feed_p_uv fl_pfollow_uv fl_pdiode_uv
+foreach name vn_vcore_uv
   if op1.ok
     let value = $name
     echo "$name = $&value"

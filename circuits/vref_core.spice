@@ -76,11 +76,4 @@ XRdiv8 div7 vcore vss sky130_fd_pr__res_high_po w=0.35 l=140
 XRdiv9 vcore div9 vss sky130_fd_pr__res_high_po w=0.35 l=140
 XRdiv10 div9 nsum vss sky130_fd_pr__res_high_po w=0.35 l=140
 
-* wire loads
-Cwire_g1 g1 vss 10f
-Cwire_nsum nsum vss 15f
-Cwire_ptop ptop vss 10f
-Cwire_psum psum vss 10f
-Cwire_vcore vcore vss 5f
-
 .ends vref_core

@@ -23,7 +23,7 @@ pins select. It runs from 1.62 to 1.98 V on about 9 uA and drives up to 50 pF an
 | vref | circuits/vref.spice | vdd vss out trim0 trim1 trim2 trim3 trim4 trim5 | top level, wires the blocks only |
 | vref_startup | circuits/vref_startup.spice | vdd vss pbias nbias | weak pull-up and discharge switch that frees the bias from zero current |
 | vref_bias | circuits/vref_bias.spice | vdd vss pbias nbias | weak-inversion beta multiplier, 0.25 uA per unit at tt |
-| vref_core | circuits/vref_core.spice | vdd vss pbias nbias vcore | both threshold-difference pairs, stacked, with the b divider |
+| vref_core | circuits/vref_core.spice | vdd vss pbias nbias rail vcore | both threshold-difference pairs, stacked, with the b divider |
 | vref_buffer | circuits/vref_buffer.spice | vdd vss pbias inp inn out | two-stage Miller amplifier and the 86 pF vcore filter |
 | vref_trim | circuits/vref_trim.spice | vdd vss out fb trim0 trim1 trim2 trim3 trim4 trim5 | 0.5 MOhm ladder, tap-select tree, pin inverters |
 
@@ -33,11 +33,14 @@ are written by hand. Trim pins are static CMOS inputs with no pull resistor, so 
 
 ## Using it
 
-You need the SKY130 kit under $PDK_ROOT, ngspice, Tcl and the project's sign-off command `signoff`, which is
-installed on the design machines and judges every row of the specification. Two commands do all the set-up work:
+You need the SKY130 kit under $PDK_ROOT, ngspice, Tcl, Magic and the project's sign-off command `signoff`, which
+is installed on the design machines and judges every row of the specification. Two commands do all the set-up work:
 
     make sim     # the whole circuit at tt and code 32, printing out (vout_v) and the supply current (supply_ua)
-    make test    # rebuilds the ladder, runs signoff on signoff/vref.toml, prints signoff/pending, runs the tests
+    make test    # draws the core, rebuilds the ladder, runs signoff on every configuration, prints signoff/pending, runs the tests
+
+The core is the one block drawn so far. `make layout` draws it into build/layout/vref_core.gds, and
+signoff/vref_core.toml signs it off on its own (doc/vref_core_layout.md).
 
 `make test` ends with a line 'N passed, N failed'. .ci/run installs what the tests use and calls `make test`
 with an empty HOME. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
@@ -69,12 +72,13 @@ The table is spec/table.md from the CI run of .ci/run on a clean clone of commit
 ## Open items
 
 signoff/pending lists what is not met or not built: the behavioural model with its two agreement rows and its
-planted fault, and the drawn core with its layout fault. Until the core is drawn, tempco, noise and psrr run on
-its schematic with estimated wire loads.
+planted fault. The drawn core is signed off on its own, but signoff/vref.toml still simulates the core's schematic,
+which no longer carries wire-load estimates, so tempco, noise and psrr do not yet see the extracted core.
 
 ## Documents
 
 - doc/core_record.md: the stacked core's record and the choice of b, k and G0
+- doc/vref_core_layout.md: the drawn core, its matching patterns, wells, taps and sign-off figures
 - doc/design_review.rst: the review's findings and the tests that cover them
 - doc/design_notes.md: where the design departs from the architecture, with numbers
 - doc/failures.md: design failures met, with cause and fix

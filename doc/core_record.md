@@ -7,7 +7,9 @@ lifts ptop above nsum, and a pfet_01v8_lvt diode (two units of the same size) se
 n-well at ptop. Ten equal res_high_po units from psum to nsum tap vcore two units above nsum, so b = 0.2.
 
 All figures below come from the core bench, `signoff sim signoff/vref.toml core --corner CORNER`, run on
-2026-12-25 with the final core at tt, slow_cold and fast_hot. The bench runs the core on the real vref_bias and
+2026-12-25 with the final core at tt, slow_cold and fast_hot. The flicker table came from the same run; its
+per-group sums now sit in the core_flicker bench (`signoff sim signoff/vref.toml core_flicker --corner CORNER`),
+because they probe devices by instance name, which only the schematic keeps. The bench runs the core on the real vref_bias and
 vref_startup, with a 75 pF capacitor on vcore in place of the buffer's input filter. The corner fixes process,
 supply and passives, and the bench sweeps temperature from -40 to 85 C itself. Slopes are the end-point
 difference over 125 K. Noise is integrated from 100 Hz to 100 kHz at vcore and at the corner's own temperature,
