@@ -5,7 +5,7 @@ TCLSH := tclsh
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sim test trim crossings layout layout-png clean
+.PHONY: all sim test trim crossings record layout layout-png clean
 
 all: sim
 
@@ -19,9 +19,14 @@ trim:
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
-crossings:
-	signoff sim crossings/vref_crossings.toml startup iq core stability vout --corner $(CROSSINGS) \
+crossings: layout
+	signoff sim design/vref_design.toml startup iq core stability vout --corner $(CROSSINGS) \
 		--out build/signoff/crossings
+
+# the core record's flicker table, on the schematic
+record:
+	signoff sim design/vref_design.toml core core_flicker --schematic --corner tt,slow_cold,fast_hot \
+		--out build/signoff/record
 
 # draw the core into build/layout/vref_core.gds
 # Magic exits 0 even when the script stops on an error, so the old GDS goes first

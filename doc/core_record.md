@@ -18,7 +18,7 @@ vref_startup, with a 75 pF capacitor on vcore in place of the buffer's input fil
 through 1 kOhm, as the trimmed output holds it. The corner fixes process, supply and passives, and the bench
 sweeps temperature from -40 to 85 C itself. Slopes are the end-point difference over 125 K. Noise is integrated
 from 100 Hz to 100 kHz at vcore and at the corner's own temperature. The flicker table comes from the
-core_flicker bench of the same command, which probes devices by instance name and so runs on the schematic only.
+core_flicker bench of `make record`, which probes devices by instance name and so runs on the schematic only.
 
 ## Operating points
 
