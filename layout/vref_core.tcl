@@ -143,9 +143,11 @@ proc tap_link {p x y dir} {
 }
 
 # A row of units, each given as {kind source drain gate}. The sources face sdir and the gate
-# pads gdir. Stubs go to the bus heights in levels, and a net with no level is reached through
-# the tap. A unit with gate = drain is a diode, and one with all three alike is a dummy.
-proc row {units cells p x0 pitch y sdir gdir levels {island 0}} {
+# pads gdir. Stubs go to the bus heights in levels, and a net with no level is left to the
+# caller. A source on the bulk net is tied to the tap beside it, and with bulk "island" each unit
+# sits in a p-well island of its own, tied to its source. A unit with gate = drain is a diode,
+# and one with all three alike is a dummy.
+proc row {units cells p x0 pitch y sdir gdir levels bulk} {
     set x $x0
     foreach {kind source drain gate} $units {
         place [dict get $cells $kind] $x $y 90
@@ -153,8 +155,10 @@ proc row {units cells p x0 pitch y sdir gdir levels {island 0}} {
         set yd [expr {$y - $sdir*[dict get $p sd]}]
 
         # tie the source to the tap beside it
-        tap_link $p $x $y $sdir
-        if {$island} {
+        if {$bulk eq "island" || $source eq $bulk} {
+            tap_link $p $x $y $sdir
+        }
+        if {$bulk eq "island"} {
             set yt [expr {$y + $sdir*[dict get $p tap]}]
             tap p [expr {$x-0.9}] $yt [expr {$x+0.9}] $yt 0
         }
@@ -167,7 +171,7 @@ proc row {units cells p x0 pitch y sdir gdir levels {island 0}} {
             gate_link $p $x $y 1 [expr {-$sdir}]
             stub $x $yd [dict get $levels $drain]
         } else {
-            stub $x $yd [dict get $levels $drain]
+            if {[dict exists $levels $drain]} { stub $x $yd [dict get $levels $drain] }
             set gx [gate_pad $p $x $y $gdir]
             stub $gx [expr {$y + $gdir*[dict get $p pad]}] [dict get $levels $gate]
         }
@@ -178,28 +182,36 @@ proc row {units cells p x0 pitch y sdir gdir levels {island 0}} {
 # Floorplan
 set ring_x1 0.5
 set ring_y1 0.5
-set ring_x2 152.5
+set ring_x2 172.5
 set ring_y2 68.0
 
-# heights of the metal3 buses: under the divider's top tap, over the PMOS pair, over the
-# sinks, and under and over the NMOS pair and feeds (t1 the nearer to the devices)
-set y_vss_r    17.5
-set y_nsum_r   18.5
-set y_psum_r   19.5
-set y_ptop_p   29.0
-set y_psum_s   44.0
-set y_nsum_s   45.0
-set y_g1_s     46.0
-set y_under_t2 47.0
-set y_under_t1 48.0
-set y_over_t1  65.0
-set y_over_t2  66.0
+# heights of the metal3 buses: under the divider's top tap, under the cascodes (the PMOS pair's
+# ptop bus among them), over the cascode reference sink, over the sinks, under and over the
+# NMOS pair (t1 the nearer to the devices), and over the feeds
+set y_vss_r       17.5
+set y_nsum_r      18.5
+set y_psum_r      19.5
+set y_ptop_p      29.0
+set y_g1_c        30.0
+set y_pcascode_c  31.0
+set y_pcascode_r  41.0
+set y_nbias       42.0
+set y_psum_s      44.0
+set y_nsum_s      45.0
+set y_g1_s        46.0
+set y_under_t2    47.0
+set y_under_t1    48.0
+set y_pcascode_f  51.0
+set y_vdd_f       52.0
+set y_pbias_f     53.0
+set y_over_t1     65.0
+set y_over_t2     66.0
 
 # NMOS pair on deep n-well
 # One unit to a p-well island, all islands alike, so that both members see the same well
-# edges. Both counts are odd, so an exact common centroid needs the centre slot empty, and it
-# holds a dummy island like the two at the ends. F is the nfet_01v8_lvt follower (island at
-# nsum), D the nfet_01v8 diode (island at vss) and X a dummy (all terminals and island at vss).
+# edges. F is the nfet_01v8_lvt follower (island at nsum), D the nfet_01v8 diode (island at vss)
+# and X a dummy (all terminals and island at vss). The diodes sit every fourth slot about the
+# centre one, so both groups are symmetric about slot 10.
 set pair_units {
     X vss  vss  vss
     F nsum rail g1
@@ -207,11 +219,11 @@ set pair_units {
     F nsum rail g1
     F nsum rail g1
     F nsum rail g1
-    F nsum rail g1
     D vss  g1   g1
     F nsum rail g1
+    F nsum rail g1
+    F nsum rail g1
     D vss  g1   g1
-    X vss  vss  vss
     F nsum rail g1
     F nsum rail g1
     F nsum rail g1
@@ -257,45 +269,91 @@ ring_tap [expr {$dnw_y1-0.9}] [expr {$ring_x1+0.6}] [expr {$dnw_x2+0.4}] $ring_x
 set cell [mos nfet_01v8_lvt 2 10]
 set cells [dict create D [mos nfet_01v8 2 10] F $cell X $cell]
 set levels [dict create vss $y_under_t1 nsum $y_under_t2 rail $y_over_t1 g1 $y_over_t2]
-row $pair_units $cells [pins n 2 10] $pair_x0 $pair_pitch $pair_y -1 1 $levels 1
+row $pair_units $cells [pins n 2 10] $pair_x0 $pair_pitch $pair_y -1 1 $levels island
 bus $y_over_t1 $dnw_x1 [expr {$pair_xn+0.5}]
 bus $y_over_t2 [expr {$pair_x0-0.5}] [expr {$pair_xn+1.7}]
 bus $y_under_t1 $ring_x1 [expr {$pair_xn+0.5}]
 bus $y_under_t2 [expr {$pair_x0-0.5}] [expr {$pair_xn+0.5}]
 
-# Feeds of both pairs, pfet_01v8_lvt in an n-well at vdd
-# P feeds ptop and N feeds g1. Centroids of both at slot 3.5.
+# Feeds and their cascodes, pfet_01v8_lvt in one n-well at vdd
+# Each feed sits straight above its cascode, so both rows keep one pattern and every feed
+# node is a short metal1 link. P feeds ptop and N feeds g1, centroids of both at slot 3.5.
+# The cascode pitch sets the feed pitch.
 set feed_units {
-    X vdd vdd  vdd
-    P vdd ptop pbias
-    N vdd g1   pbias
-    P vdd ptop pbias
-    P vdd ptop pbias
-    N vdd g1   pbias
-    P vdd ptop pbias
-    X vdd vdd  vdd
+    X vdd vdd     vdd
+    P vdd feed_pa pbias
+    N vdd feed_na pbias
+    P vdd feed_pb pbias
+    P vdd feed_pc pbias
+    N vdd feed_nb pbias
+    P vdd feed_pd pbias
+    X vdd vdd     vdd
 }
-puts "vref_core: feeds, [expr {[llength $feed_units]/4}] units"
-set feed_x0 96.5
-set feed_pitch 3.4
-set feed_y 56.5
-set feed_xn [expr {$feed_x0 + 7*$feed_pitch}]
-set p [pins p 2 8]
-rect nwell [expr {$feed_x0-1.8}] [expr {$feed_y-4.8}] [expr {$feed_xn+1.8}] [expr {$feed_y+[dict get $p tap]+0.4}]
+set cascode_units {
+    X vdd     vdd  vdd
+    P feed_pa ptop pcascode
+    N feed_na g1   pcascode
+    P feed_pb ptop pcascode
+    P feed_pc ptop pcascode
+    N feed_nb g1   pcascode
+    P feed_pd ptop pcascode
+    X vdd     vdd  vdd
+}
+puts "vref_core: feeds and cascodes, [expr {[llength $feed_units]/4}] columns"
+set column_count [expr {[llength $feed_units]/4}]
+set column_x0 99.5
+set column_pitch 9.4
+set column_xn [expr {$column_x0 + ($column_count-1)*$column_pitch}]
+set cascode_y 34.5
+set feed_y 42.5
+set pc [pins p 8 4]
+set pf [pins p 2 8]
+
+# draw one n-well for both rows and the cascode reference diode above them
+# The diode shares the feeds' tap, and its drain stub falls between the stubs of the first
+# two columns.
+set ref_x 104.2
+set ref_y [expr {$feed_y + [dict get $pf tap] + 1.2}]
+set well_x1 [expr {$column_x0-4.8}]
+set well_x2 [expr {$column_xn+4.8}]
+rect nwell $well_x1 [expr {$cascode_y-2.6}] $well_x2 [expr {$ref_y+1.2}]
+
+# place the cascodes, sources up to the feeds and gate pads down
+set cell [mos pfet_01v8_lvt 8 4]
+set cells [dict create X $cell P $cell N $cell]
+set levels [dict create ptop $y_ptop_p g1 $y_g1_c pcascode $y_pcascode_c]
+row $cascode_units $cells $pc $column_x0 $column_pitch $cascode_y 1 -1 $levels vdd
+set yt [expr {$cascode_y+[dict get $pc tap]}]
+tap n [expr {$column_x0-4.0}] $yt [expr {$column_xn+4.0}] $yt 0
+
+# place the feeds above them, sources and gate pads up
 set cell [mos pfet_01v8_lvt 2 8]
 set cells [dict create X $cell P $cell N $cell]
-set levels [dict create vdd $y_over_t1 pbias $y_over_t2 ptop $y_under_t1 g1 $y_under_t2]
-row $feed_units $cells $p $feed_x0 $feed_pitch $feed_y 1 1 $levels
-set yt [expr {$feed_y+[dict get $p tap]}]
-tap n [expr {$feed_x0-1.0}] $yt [expr {$feed_xn+1.0}] $yt 0
-bus $y_over_t1 [expr {$feed_x0-0.5}] [expr {$feed_xn+0.5}]
-bus $y_over_t2 [expr {$feed_x0-0.5}] [expr {$feed_xn+1.8}]
-bus $y_under_t1 [expr {$feed_x0-0.5}] [expr {$feed_xn+0.5}]
-bus $y_under_t2 [expr {$feed_x0-0.5}] [expr {$feed_xn+0.5}]
+set levels [dict create vdd $y_vdd_f pbias $y_pbias_f]
+row $feed_units $cells $pf $column_x0 $column_pitch $feed_y 1 1 $levels vdd
+set yt [expr {$feed_y+[dict get $pf tap]}]
+tap n [expr {$column_x0-4.0}] $yt [expr {$column_xn+4.0}] $yt 0
 
-# substrate tap beside the feeds, out to the guard ring
-set x [expr {$feed_xn+2.6}]
-tap p $x [expr {$feed_y-4.0}] $x [expr {$feed_y+4.0}]
+# join each feed's drain to its cascode's source across the cascode tap
+# The dummy columns tie that tap to vdd through the feed dummies.
+for {set i 0} {$i < $column_count} {incr i} {
+    set x [expr {$column_x0 + $i*$column_pitch}]
+    rect m1 [expr {$x-0.15}] [expr {$cascode_y+[dict get $pc sd]}] [expr {$x+0.15}] [expr {$feed_y-[dict get $pf sd]}]
+}
+bus $y_ptop_p [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
+bus $y_g1_c [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
+bus $y_pcascode_c [expr {$column_x0-0.5}] [expr {$column_xn-4.0}]
+bus $y_vdd_f [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
+bus $y_pbias_f [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
+
+# place the cascode reference diode, pfet_01v8
+set p [pins p 16 1]
+set cells [dict create R [mos pfet_01v8 16 1]]
+row {R vdd pcascode pcascode} $cells $p $ref_x 0 $ref_y -1 1 [dict create pcascode $y_pcascode_f] vdd
+
+# substrate tap beside the n-well, out to the guard ring
+set x [expr {$well_x2+0.8}]
+tap p $x [expr {$cascode_y-2.0}] $x [expr {$ref_y+0.6}]
 rect m1 $x [expr {$feed_y-0.15}] $ring_x2 [expr {$feed_y+0.15}]
 
 # Sinks, nfet_01v8 mirrored from the diode
@@ -325,21 +383,35 @@ set p [pins n 4 20]
 set cell [mos nfet_01v8 4 20]
 set cells [dict create X $cell N $cell P $cell]
 set levels [dict create nsum $y_nsum_s psum $y_psum_s g1 $y_g1_s]
-row $sink_units $cells $p $sink_x0 $sink_pitch $sink_y -1 1 $levels
-set yt [expr {$sink_y-[dict get $p tap]}]
-ring_tap $yt [expr {$ring_x1+0.6}] [expr {$sink_xn+3.0}] $ring_x1
+row $sink_units $cells $p $sink_x0 $sink_pitch $sink_y -1 1 $levels vss
 
-# second tap strip above the drains, within latch-up reach of their far ends
-ring_tap [expr {$sink_y+[dict get $p pad]+0.72}] [expr {$ring_x1+0.6}] [expr {$sink_xn+3.0}] $ring_x1
+# tap strips below the sources and above the drains, the second within latch-up reach of
+# the far ends, both long enough for the cascode reference sink
+set sink_tap_x2 [expr {$sink_xn+10.7}]
+set yt [expr {$sink_y-[dict get $p tap]}]
+ring_tap $yt [expr {$ring_x1+0.6}] $sink_tap_x2 $ring_x1
+ring_tap [expr {$sink_y+[dict get $p pad]+0.72}] [expr {$ring_x1+0.6}] $sink_tap_x2 $ring_x1
 set strap_nsum [expr {$sink_xn+4.7}]
 set strap_psum [expr {$sink_xn+6.7}]
+set strap_g1 [expr {$sink_xn+12.7}]
+set strap_pcascode [expr {$sink_xn+14.7}]
 bus $y_psum_s [expr {$sink_x0-0.5}] [expr {$strap_psum+0.5}]
 bus $y_nsum_s [expr {$sink_x0-0.5}] [expr {$strap_nsum+0.5}]
-bus $y_g1_s [expr {$sink_x0-0.5}] [expr {$feed_x0+2.0}]
+bus $y_g1_s [expr {$sink_x0-0.5}] [expr {$strap_g1+0.5}]
+
+# Cascode reference sink, nfet_01v8 on the sinks' source tap
+set p [pins n 1 16]
+set ref_sink_x [expr {$sink_xn+8.7}]
+set ref_sink_y [expr {$yt+[dict get $p tap]}]
+set cells [dict create S [mos nfet_01v8 1 16]]
+set levels [dict create pcascode $y_pcascode_r nbias $y_nbias]
+row {S vss pcascode nbias} $cells $p $ref_sink_x 0 $ref_sink_y -1 1 $levels vss
+bus $y_pcascode_r [expr {$ref_sink_x-0.5}] [expr {$strap_pcascode+0.5}]
+rect m3 [expr {$ref_sink_x+0.3}] [expr {$y_nbias-0.25}] [expr {$ref_sink_x+2.5}] [expr {$y_nbias+0.25}]
 
 # PMOS pair, one n-well at ptop
-# F is the pfet_01v8 follower, P the pfet_01v8_lvt diode. Centroids of both at slot 3.5.
-# The dummies short to ptop, the well they share with the pair.
+# F is the pfet_01v8 follower, P the pfet_01v8_lvt diode. Centroids of both at slot 3.5,
+# under the cascode columns' centre. The dummies short to ptop, the well they share with the pair.
 set ppair_units {
     X ptop ptop ptop
     F ptop vss  nsum
@@ -351,8 +423,8 @@ set ppair_units {
     X ptop ptop ptop
 }
 puts "vref_core: PMOS pair, [expr {[llength $ppair_units]/4}] units"
-set ppair_x0 [expr {$sink_xn+10.7}]
 set ppair_pitch 5.4
+set ppair_x0 [expr {($column_x0+$column_xn)/2 - 3.5*$ppair_pitch}]
 set ppair_y 24.5
 set ppair_xn [expr {$ppair_x0 + 7*$ppair_pitch}]
 set p [pins p 4 5]
@@ -360,7 +432,7 @@ rect nwell [expr {$ppair_x0-2.8}] [expr {$ppair_y-3.1}] [expr {$ppair_xn+2.8}] [
 set cell [mos pfet_01v8 4 5]
 set cells [dict create X $cell F $cell P [mos pfet_01v8_lvt 4 5]]
 set levels [dict create ptop $y_ptop_p vss $y_vss_r nsum $y_nsum_r psum $y_psum_r]
-row $ppair_units $cells $p $ppair_x0 $ppair_pitch $ppair_y 1 -1 $levels
+row $ppair_units $cells $p $ppair_x0 $ppair_pitch $ppair_y 1 -1 $levels ptop
 set yt [expr {$ppair_y+[dict get $p tap]}]
 tap n [expr {$ppair_x0-2.0}] $yt [expr {$ppair_xn+2.0}] $yt 0
 bus $y_ptop_p [expr {$ppair_x0-0.5}] [expr {$ppair_xn+0.5}]
@@ -446,8 +518,13 @@ bus $y_psum_r [expr {$strap_psum-0.5}] [expr {$res_x+$res_end+3.3}]
 strap $strap_nsum $y_under_t2 $y_nsum_s $y_nsum_r
 strap $strap_psum $y_psum_s $y_psum_r
 strap [expr {$pair_x0 + 9.5*$pair_pitch}] $y_g1_s $y_over_t2
-strap [expr {$feed_x0+1.5}] $y_g1_s $y_under_t2
-strap [expr {$feed_xn-1.3}] $y_ptop_p $y_under_t1
+
+# take g1 and pcascode across to the cascodes and the reference diode
+bus $y_g1_c [expr {$strap_g1-0.5}] $column_x0
+bus $y_pcascode_c [expr {$strap_pcascode-0.5}] $column_x0
+bus $y_pcascode_f [expr {$strap_pcascode-0.5}] [expr {$ref_x+0.5}]
+strap $strap_g1 $y_g1_c $y_g1_s
+strap $strap_pcascode $y_pcascode_c $y_pcascode_r $y_pcascode_f
 
 # take the vss buses down to the guard ring
 foreach {x y} [list $ring_x1 $y_under_t1 $ring_x2 $y_vss_r] {
@@ -475,10 +552,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin rail m3 20.0 [expr {$y_over_t1-0.25}] 21.0 [expr {$y_over_t1+0.25}]
-pin vdd m3 100.0 [expr {$y_over_t1-0.25}] 101.0 [expr {$y_over_t1+0.25}]
-pin pbias m3 100.0 [expr {$y_over_t2-0.25}] 101.0 [expr {$y_over_t2+0.25}]
-rect m3 90.5 [expr {$y_over_t2-0.25}] 92.5 [expr {$y_over_t2+0.25}]
-pin nbias m3 91.0 [expr {$y_over_t2-0.25}] 92.0 [expr {$y_over_t2+0.25}]
+pin vdd m3 130.0 [expr {$y_vdd_f-0.25}] 131.0 [expr {$y_vdd_f+0.25}]
+pin pbias m3 130.0 [expr {$y_pbias_f-0.25}] 131.0 [expr {$y_pbias_f+0.25}]
+pin nbias m3 [expr {$ref_sink_x+1.5}] [expr {$y_nbias-0.25}] [expr {$ref_sink_x+2.5}] [expr {$y_nbias+0.25}]
 pin vss m1 40.0 [expr {$ring_y1-0.15}] 41.0 [expr {$ring_y1+0.15}]
 lassign [dict get $heads vcore] tx y1 tx y2
 set y [expr {($y1+$y2)/2}]

@@ -11,21 +11,26 @@ The picture is made by `make layout-png`, which runs scripts/layout_png.py on bu
 
 ## Floorplan
 
-The block is about 152 um wide and 68 um tall inside a p+ guard ring. Its width is set by the divider, whose
-140 um res_high_po units are drawn straight. The devices sit in three bands.
+The block is about 172 um wide and 68 um tall inside a p+ guard ring. The divider's 140 um res_high_po units,
+drawn straight, run along the bottom. Above them the NMOS pair and its sinks take the left half, and a column of
+pfets takes the right. The width is set by that column, whose eight W = 8 um cascodes stand in one row.
 
-| Band, bottom to top | Left | Right |
-|---|---|---|
-| Divider | twelve res_high_po units, one above the other at 1 um pitch | the divider's metal2 tracks to psum, nsum and vcore |
-| Sinks and PMOS pair | 13 nfet_01v8 sinks | 8 PMOS-pair units in one n-well at ptop |
-| NMOS pair and feeds | 21 p-well islands on one deep n-well | 8 feeds in one n-well at vdd |
+| Part | Bottom to top |
+|---|---|
+| Across the block | the divider, twelve res_high_po units one above the other at 1 um pitch, with its metal2 tracks to psum, nsum and vcore at the right-hand heads |
+| Left | 13 nfet_01v8 sinks, with the cascode reference sink at their right-hand end, then the NMOS pair, 21 p-well islands on one deep n-well |
+| Right | 8 PMOS-pair units in one n-well at ptop, then 8 cascodes, 8 feeds and the cascode reference diode in one n-well at vdd |
+
+The top right corner holds no devices, because the pfet column is lower than the left-hand stack, which sets the
+height. The column cannot move left under the NMOS pair either, since its n-well at vdd must keep 4.5 um from the
+deep n-well (nwell.7).
 
 Every transistor is turned by 90 degrees, so that its W runs along the row and its two diffusion contacts face
 the routing channels above and below the row. The channels hold the buses.
 
 | Layer | Use |
 |---|---|
-| metal1 | device pins, gate-to-contact links of diodes and dummies, tap strips, guard ring |
+| metal1 | device pins, gate-to-contact links of diodes and dummies, feed-to-cascode links, tap strips, guard ring |
 | metal2 | stubs from the device pins to the buses, divider tracks |
 | metal3 | buses along the channels |
 | metal4 | straps that join the buses of one net across bands |
@@ -37,15 +42,23 @@ groups of a pair or mirror have their centroid on the same slot.
 
 | Array | Pattern | Groups | Centroid |
 |---|---|---|---|
-| NMOS pair | `X F D F F F F D F D X F F F D F F F D F X` | F nfet_01v8_lvt follower (13), D nfet_01v8 diode (5) | slot 10 |
+| NMOS pair | `X F D F F F D F F F D F F F D F F F D F X` | F nfet_01v8_lvt follower (14), D nfet_01v8 diode (5) | slot 10 |
 | Sinks | `X N N P N N P N N P N N X` | N nsum sink (8), P psum sink (3) | slot 6 |
 | Feeds | `X P N P P N P X` | P ptop feed (4), N g1 feed (2) | slot 3.5 |
+| Cascodes | `X P N P P N P X` | P ptop cascode (4), N g1 cascode (2) | slot 3.5 |
 | PMOS pair | `X F P F F P F X` | F pfet_01v8 follower (4), P pfet_01v8_lvt diode (2) | slot 3.5 |
 | Divider | `X R1 R2 R10 R3 R4 R5 R6 R9 R7 R8 X` | R9 and R10 below vcore (2), R1 to R8 above it (8) | row 5.5 |
 
-Both NMOS-pair counts are odd, so their centroids can only meet if the centre slot holds neither. It holds a
-dummy island like the two at the ends. The sink array is centred under that centre slot, so the g1 diode and
-both sinks share one centroid in x. In y the two arrays are about 25 um apart, which the mirror does not cancel.
+The diode count of the NMOS pair is odd and the follower count even, so the diodes take the centre slot and every
+fourth slot either side of it, and the followers fill the other slots, which are symmetric about the centre too.
+The sink array is centred under that centre slot, so the g1 diode and both sinks share one centroid in x. In y
+the two arrays are about 25 um apart, which the mirror does not cancel.
+
+Each feed stands straight above its own cascode, at the cascodes' pitch of 9.4 um, so the two rows have one
+pattern and each feed node (feed_na, feed_nb, feed_pa to feed_pd) is a metal1 link under 2 um long. The PMOS pair
+is centred under the same columns. The cascode reference, a pfet_01v8 diode (W = 16 um, L = 1 um) over the first
+two feed columns and its nfet_01v8 sink (W = 1 um, L = 16 um) at the right-hand end of the sink row, is matched
+to nothing and has no dummies.
 
 ## Wells of the NMOS pair
 
@@ -58,7 +71,7 @@ no island depends on its neighbour.
 
 The ring carries an n+ tap all round and is tied to rail, never to vdd. Rail is the reference output, which the
 buffer holds at 0.8 V. Tied to vdd, the deep n-well would couple the supply into nsum through its junction with
-the follower islands (most of the 64 fF between nsum and rail in the extraction), and nsum reaches vcore through
+the follower islands (most of the 69 fF between nsum and rail in the extraction), and nsum reaches vcore through
 the divider.
 
 ## Dummies
@@ -68,9 +81,10 @@ it.
 
 | Array | Dummy | Net |
 |---|---|---|
-| NMOS pair | nfet_01v8_lvt in its own island, at both ends and in the centre | vss |
+| NMOS pair | nfet_01v8_lvt in its own island | vss |
 | Sinks | nfet_01v8, W = 4 um, L = 20 um | vss |
 | Feeds | pfet_01v8_lvt, W = 2 um, L = 8 um | vdd |
+| Cascodes | pfet_01v8_lvt, W = 8 um, L = 4 um | vdd |
 | PMOS pair | pfet_01v8, W = 4 um, L = 5 um | ptop |
 | Divider | res_high_po, both heads | vss |
 
@@ -85,9 +99,14 @@ A p+ ring with li and metal1 runs round the block at vss. Each array has taps be
 |---|---|---|
 | NMOS pair | one p+ strip in each island, n+ all round the ring | a strip under the ring, joined to the guard ring |
 | Sinks | none, the sinks sit in the substrate | strips below and above the array, joined to the guard ring |
-| Feeds | an n+ strip above the sources, joined to them in li | a strip to the right, joined to the guard ring in metal1 |
+| Cascode reference sink | none | the sinks' two strips, which run on past it |
+| Feeds and cascode reference diode | an n+ strip between them, joined to their sources in li | a strip to the right of the n-well, joined to the guard ring in metal1 |
+| Cascodes | an n+ strip above the sources, joined in li to the two dummies only | the same strip as the feeds |
 | PMOS pair | an n+ strip above the sources, joined to them in li | a strip to the right, joined to the guard ring in metal1 |
 | Divider | none | strips below and above, joined to both sides of the guard ring |
+
+The cascodes' sources are the feed nodes, not vdd, so their n+ strip is joined only to the dummy cascodes. The
+dummies' links take it up to the dummy feeds, whose gate, drain and source are joined to the vdd bus.
 
 The sinks have a second strip above their drains because the far end of a 20 um unit is otherwise more than
 15 um from a p+ tap, the latch-up limit in Magic's rules. Only vss taps the substrate.
@@ -101,7 +120,7 @@ All ports are labelled on metal in the top cell vref_core.
 | vdd | metal3 | bus above the feeds |
 | vss | metal1 | bottom side of the guard ring |
 | pbias | metal3 | outer bus above the feeds |
-| nbias | metal3 | a separate piece between the g1 and pbias buses, with no connection inside the core |
+| nbias | metal3 | a piece above the cascode reference sink, joined to its gate |
 | rail | metal3 | bus above the NMOS pair |
 | vcore | metal2 | divider track at the right-hand heads |
 
@@ -109,16 +128,16 @@ All ports are labelled on metal in the top cell vref_core.
 
 `signoff run signoff/vref_core.toml -j 2`, run on the layout as committed with this page, ends SIGNOFF PASS. It
 checks the GDS with the kit's KLayout deck and with Magic's full rules, matches Magic's flat extraction against the
-schematic (51 devices and 6 ports), and runs benches/core.sp on the extracted core with the schematic bias and
-start-up at every corner. The figures below are from that run.
+schematic (60 devices and 6 ports), and runs benches/core.sp on the extracted core with the schematic bias and
+start-up at every corner. The figures below are from that run (build/signoff/vref_core/report.json).
 
 | Figure | Value |
 |---|---|
-| vref_core.area_um2 | 10357 um2 |
-| vref_core.wiring_fF | 621 fF |
-| core_tempco, tt | 7.02 ppm/C |
-| core_tempco, slow_cold | 6.35 ppm/C |
-| core_tempco, fast_hot | 11.79 ppm/C |
+| vref_core.area_um2 | 11716 um2 |
+| vref_core.wiring_fF | 812 fF |
+| core_tempco, tt | 8.13 ppm/C |
+| core_tempco, slow_cold | 1.60 ppm/C |
+| core_tempco, fast_hot | 13.28 ppm/C |
 
 The core_tempco row (core.vcore_box_ppm) has a limit of 150 ppm/C, the core's design target in the trimmed-error
 budget. Antenna and density rules are not run. The wiring capacitance is the extracted capacitance of each net
@@ -126,26 +145,30 @@ to all others.
 
 | Net | Capacitance (fF) |
 |---|---|
-| vss | 412 |
-| rail | 311 |
-| nsum | 165 |
-| g1 | 164 |
-| ptop | 60 |
-| vdd | 55 |
+| vss | 541 |
+| rail | 312 |
+| vdd | 212 |
+| g1 | 179 |
+| nsum | 172 |
+| ptop | 64 |
 | psum | 38 |
-| pbias | 24 |
+| pcascode | 36 |
+| pbias | 35 |
 | divider inner nodes | 11 |
+| nbias | 7 |
+| each feed node | 2 |
 | vcore | 2 |
 
-Most of rail's capacitance is the deep n-well's area and ring to the substrate (208 fF to vss). Most of nsum's is
-the follower islands' junction with the deep n-well (64 fF to rail) and the buses that join the pair, the sinks and
-the divider.
+Most of rail's capacitance is the deep n-well's area and ring to the substrate (204 fF to vss), and most of vdd's
+is the n-well of the feeds and cascodes (160 fF to vss). Most of nsum's is the follower islands' junction with the
+deep n-well (69 fF to rail) and the buses that join the pair, the sinks and the divider.
 
 ## Working on the layout
 
 The unit lists near each array in layout/vref_core.tcl give, slot by slot, each unit's kind and the nets of its
 source, drain and gate. The script draws the stubs and links from these lists, so a change of pattern is a change
-of list. For a quick check while you work, `signoff extract signoff/vref_core.toml vref_core` runs the match in a
+of list. The feed and cascode lists are read column by column, so a feed node must stand in the same slot in
+both. For a quick check while you work, `signoff extract signoff/vref_core.toml vref_core` runs the match in a
 few seconds and writes build/extracted/vref_core.spice.
 
 The planted fault tests/faults/layout_follower_source.patch moves one follower's source stub, and with it its
