@@ -1,0 +1,131 @@
+* Brown-out and output short from a settled start, 1 uA load on 50 pF
+.include circuits/vref.spice
+.include benches/vref_dut.inc
+.include benches/windows.inc
+.param rload=800k
+
+* output short, a bench switch of 10 Ohm outside the IP
+Vshort short_gate 0 dc 0 pwl(0 0 1 0)
+Sshort out 0 short_gate 0 short_switch
+.model short_switch sw vt=0.5 vh=0.2 ron=10 roff=1e12
+
+.control
+set noaskquit
+option method=gear
+
+* corner supply and trim levels
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+set bits = ( )
+foreach pin 0 1 2 3 4 5
+  let bit_now = v(drive$pin)/v(vdd)
+  set bits = ( $bits "$&bit_now" )
+end
+
+* event timing, in seconds
+* Every case starts 20 us after a settled start and ends once the supply is back or the short
+* is released, and 800 us are left after that for the recovery.
+set dip_end = 90e-6
+set short_end = 71e-6
+set stop = 900e-6
+
+* monitor supplies held at the corner value
+alter @vmonitor_supply[pwl] = [ 0 $supply 1 $supply ]
+let half_supply = $supply/2
+set half_supply = "$&half_supply"
+alter @vmonitor[pwl] = [ 0 $half_supply 1 $half_supply ]
+
+* cases, each its own transient
+set cases = ( dip_0v dip_0v3 dip_0v5 short )
+set lows = ( 0 0.3 0.5 $supply )
+set overshoot_worst = 0
+set recover_worst = 0
+set live = 1
+foreach index 1 2 3 4
+  set case = $cases[$index]
+  set low = $lows[$index]
+
+  * supply, trim pins and short for this case
+  * The trim pins follow the supply, as they would from logic on the same rail.
+  if $index eq 4
+    set event_end = $short_end
+    alter @vshort[pwl] = [ 0 0 20e-6 0 21e-6 $supply 70e-6 $supply 71e-6 0 ]
+  else
+    set event_end = $dip_end
+    alter @vshort[pwl] = [ 0 0 1 0 ]
+  end
+  alter @vdd[pwl] = [ 0 $supply 20e-6 $supply 30e-6 $low 80e-6 $low 90e-6 $supply ]
+  foreach pin 0 1 2 3 4 5
+    let place = $pin + 1
+    set place = "$&place"
+    let high = $supply*$bits[$place]
+    let dip = $low*$bits[$place]
+    set high = "$&high"
+    set dip = "$&dip"
+    alter @vtrim{$pin}[pwl] = [ 0 $high 20e-6 $high 30e-6 $dip 80e-6 $dip 90e-6 $high ]
+  end
+  echo "case $case: supply at $low V during the event, which ends at $event_end s"
+
+  * final value from a separately solved operating point
+  op
+  let final_v = v(out)
+  let final_bias_ua = i(vmonitor)*1e6
+  let final_ok = final_v ge out_low and final_v le out_high
+  let final_ok = final_ok and final_bias_ua ge bias_low and final_bias_ua le bias_high
+  let final_ok = final_ok and v(xdut.vcore) ge vcore_low and v(xdut.vcore) le vcore_high
+  set final_out = "$&final_v"
+  set case_live = "$&final_ok"
+  if $case_live eq 0
+    set live = 0
+  end
+  echo "case $case: final out $final_out V, bias $&final_bias_ua uA, live $case_live"
+
+  * transient from the settled point
+  tran 0.2u $stop
+
+  * largest overshoot above the final value
+  * The peak is taken as at least the final value, so that a run without overshoot prints zero.
+  let peak = vecmax(v(out))
+  if peak lt $final_out
+    let peak = $final_out
+  end
+  let overshoot = (peak - $final_out)/$final_out*100
+
+  * last time outside 1% of the final value, after the event
+  let outside = abs(v(out) - $final_out) gt 0.01*$final_out
+  let last_outside = vecmax(outside*time)
+  if last_outside lt $event_end
+    let last_outside = $event_end
+  end
+  let recover = (last_outside - $event_end)*1e6
+  echo "case $case: peak $&peak V, overshoot $&overshoot %, recovery $&recover us"
+
+  * case figures, only with a live circuit at the final point
+  if $case_live
+    echo "{$case}_overshoot_pct = $&overshoot"
+    echo "{$case}_recover_us = $&recover"
+  else
+    echo "{$case}_overshoot_pct = nan"
+    echo "{$case}_recover_us = nan"
+  end
+
+  * worst over the cases
+  if overshoot gt $overshoot_worst
+    set overshoot_worst = "$&overshoot"
+  end
+  if recover gt $recover_worst
+    set recover_worst = "$&recover"
+  end
+end
+
+* worst figures, only with a live circuit at every final point
+if $live
+  echo "overshoot_pct = $overshoot_worst"
+  echo "recover_us = $recover_worst"
+else
+  echo "overshoot_pct = nan"
+  echo "recover_us = nan"
+end
+.endc
+.end
