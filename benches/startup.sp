@@ -22,7 +22,7 @@ set final_bias = "$&final_bias_ua"
 let kick_now = v(xdut.xstartup.kick)*1e3
 let overdrive_now = @m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[vgs]
 let overdrive_now = (overdrive_now - @m.xdut.xstartup.xminject.msky130_fd_pr__nfet_01v8[vth])*1e3
-let pullup_now = abs(@m.xdut.xstartup.xmpullup1.msky130_fd_pr__pfet_01v8[id])*1e9
+let pullup_now = abs(@m.xdut.xstartup.xmlimit1.msky130_fd_pr__pfet_01v8[id])*1e9
 set kick = "$&kick_now"
 set overdrive = "$&overdrive_now"
 set pullup = "$&pullup_now"

@@ -59,6 +59,16 @@ XPO22 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58
 XPO23 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPO24 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* drive clamp
+* Holds drive where the output NMOS still carries about twelve times the sense current whenever
+* the loop pulls it toward cut-off. Without it the Miller capacitor winds up while out climbs
+* back from a brown-out with the NMOS off, and out overshoots. The clamp is off at every code and
+* load, since the sense device then carries at least six times the sense current and holds sense
+* within 10 mV of vss.
+XPsense sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about a tenth of a bias unit, 26 nA at tt
+XNsense sense drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XNO's length at a twelfth of its width
+XNclamp vdd sense drive vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, still sources the whole 1.5 uA tail into drive
+
 * compensation
 * zero 4x above crossing
 XRZ drive zero vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -84,6 +94,7 @@ Cwire_drive drive vss 5f
 Cwire_source1 source1 vss 2f
 Cwire_source2 source2 vss 2f
 Cwire_zero zero vss 2f
+Cwire_sense sense vss 2f
 Cwire_inn inn vss 3f
 Cwire_out out vss 10f
 

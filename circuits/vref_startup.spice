@@ -1,10 +1,21 @@
 * Bias start-up
 .subckt vref_startup vdd vss pbias nbias
 
+* pull-up limiter
+* Six always-on devices above the pull-up degenerate it, so that it carries about 35 nA at
+* fast_hot once the bias runs. Their gates sit on vss and not on nbias, since gate area on nbias
+* couples the supply into the bias and costs supply rejection.
+XMlimit1 limit1 vss vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, longest bin, one of six in series
+XMlimit2 limit2 vss limit1 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of six in series
+XMlimit3 limit3 vss limit2 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of six in series
+XMlimit4 limit4 vss limit3 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of six in series
+XMlimit5 limit5 vss limit4 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of six in series
+XMlimit6 limit6 vss limit5 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of six in series
+
 * weak pull-up
 * The pull-up gates sit on nbias, so the pull-up is fully on while the bias is dead and
-* drops to about 20 nA once nbias comes up.
-XMpullup1 pullup1 nbias vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long, one of three in series
+* drops to about 12 nA at tt once nbias comes up.
+XMpullup1 pullup1 nbias limit6 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width, long, one of three in series
 XMpullup2 pullup2 nbias pullup1 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of three in series
 XMpullup3 kick nbias pullup2 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one of three in series
 
