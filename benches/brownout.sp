@@ -85,7 +85,8 @@ foreach index 1 2 3 4
   tran 0.2u $stop
 
   * largest overshoot above the final value
-  * The peak is taken as at least the final value, so that a run without overshoot prints zero.
+  * The peak is taken over the whole run, so that a rise on the supply's return edge counts, and
+  * as at least the final value, so that a run without overshoot prints zero.
   let peak = vecmax(v(out))
   if peak lt $final_out
     let peak = $final_out

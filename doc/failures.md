@@ -41,3 +41,41 @@ crossing near 20 to 45 kHz. The CI run named in the README gives 64.1 uVrms at t
 margin of at least 79.4 degrees and 36.0 dB of supply rejection at 10 kHz. The stretch figure of 40 uVrms is still
 missed, since the bias (29.7 uVrms), the core (36.5) and the ladder (27.2) give 54 uVrms together at tt in that
 run's contributor split.
+
+## Output overshoot after a brown-out
+
+The brown-out bench (`signoff sim signoff/vref.toml brownout --corner tt`, and the same at slow_cold and fast_hot)
+on commit cf6c3a4, whose circuits are still those of commit b93b2a7, gave an overshoot of 14.7% at tt, 18.3% at
+slow_cold and 9.0% at fast_hot against the 2% line. The worst case was the dip to 0 V at slow_cold, where out rose
+to 0.864 V against its final 0.730 V. Recovery stayed within 141 us.
+
+Standalone decks of the same circuit and events, with the buffer's node voltages and device currents probed, show
+the cause. While the supply is low, out discharges into its load and the Miller capacitors keep their charge, so
+drive follows out to between 0.09 and 0.15 V below ground. When the supply returns, out lies far below its target
+while the 86 pF filter still holds vcore near its final value, and the first stage pulls drive down. The output NMOS
+(XNO) stays cut off, below 0.1 nA at slow_cold for more than 10 us after the bias restarts, and the 24 pbias units
+charge out with the loop open. The first stage keeps charging the Miller capacitors over this climb, so drive
+reaches the NMOS threshold only after out has passed its final value. A cold start does not overshoot, because vcore
+then rises from zero more slowly than out can follow.
+
+A drive clamp in the buffer now keeps XNO conducting. A sense device (XNsense) at XNO's length and a twelfth of its
+width is fed about 26 nA at tt from XPsense. Once XNO's current falls below about twelve times that, the sense node
+rises and XNclamp sources current into drive, so the loop stays closed while out climbs. In standalone
+operating-point decks at codes 0, 32 and 63 the sense node stays within 10 mV of vss, so the clamp is off in normal
+operation, and it adds about 26 nA of supply current at tt. The same brown-out runs on commit 0aa30f6 give an
+overshoot of 0% at tt, below 0.0001% at slow_cold and 0.10% at fast_hot, and a recovery of 115, 141 and 92 us.
+
+A dip to 0.9 V, which the bench does not run, still gives 4.1% at slow_cold in a standalone deck, from another
+cause. During such a dip the buffer's first stage lacks headroom and out stays near 0.72 V while vcore sags to
+0.15 V, and on the return pbias lags the supply, so that the output units push out up before the loop recovers.
+This case is not cured.
+
+## Start-up pull-up current once the bias runs
+
+The start-up bench (`signoff sim signoff/vref.toml startup --corner fast_hot`) on commit cf6c3a4 gave 70.3 nA from
+the pull-up against the 50 nA line, with the kick node at 15.9 mV. With their gates on nbias, the three pull-up
+devices keep about 1.4 V of gate drive at fast_hot once the bias runs. A first version with six pull-up devices on
+nbias gave 34.6 nA, but the psrr bench on that version lost 1.0 to 2.0 dB at 10 kHz, because the larger gate area on
+nbias couples the supply into the bias. Six always-on pfet_01v8 with their gates on vss now sit between vdd and the
+three-device pull-up and degenerate it. The start-up bench on commit 0aa30f6 gives 36.1 nA at fast_hot, 12.4 nA at
+tt and 0.86 nA at slow_cold, and the injector's gate stays at least 452 mV below its threshold.
