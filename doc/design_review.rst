@@ -100,13 +100,18 @@ project that covers it. Rows named there are the specification's rows in signoff
      - Nothing measured whether the start-up's injector is off in normal operation, or what the pull-up draws
        (15 mV on kick and 70 nA at fast_hot in an independent run, against the plan's 50 nA).
      - moderate
-     - See the start-up entry in doc/failures.md.
-     - startup bench, rows startup_injector_off and startup_pullup at every corner.
+     - The startup bench prints kick, the injector's gate drive against its threshold and the pull-up current
+       at rest. Six always-on pfet_01v8 above the pull-up limit it to 36 nA at fast_hot, and the injector
+       stays at least 452 mV below its threshold.
+     - startup bench, rows inject_off and startup_pullup at every corner.
    * - 14
      - A supply dip to 0.5 V for 50 us made out overshoot its final value by 19% at slow_cold before it
        settled, and dips to 0 V and 0.3 V overshot at tt too.
      - serious
-     - See the brown-out entry in doc/failures.md.
+     - The output NMOS was cut off while out climbed back with the 86 pF filter still holding vcore, and the
+       Miller capacitors wound up. A drive clamp in the buffer keeps the NMOS conducting, and is off in normal
+       operation. A dip to 0.9 V still overshoots 4.06% at slow_cold, from the input stage's headroom, and is
+       listed as open.
      - brownout bench (dips to 0, 0.3 and 0.5 V and an output short to vss), rows brownout_overshoot and
        brownout_recovery at every corner.
    * - 15
@@ -135,7 +140,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - With rail on out, the follower's current comes from the output source, and the output NMOS kept only
        0.61 uA at slow_cold, code 63, with 1 uA of load.
      - serious
-     - The output source has 24 bias units instead of 20, which leaves the NMOS 1.41 uA there.
+     - The output source has 24 bias units instead of 20, which leaves the NMOS 1.29 uA there.
      - output_nmos_current (stability bench, least over codes 0, 32 and 63 with 0 and 1 uA) at every corner.
    * - 19
      - b was chosen for the follower's old drain voltage, and the box coefficient rose to 30 to 41 ppm/C.

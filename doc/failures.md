@@ -93,7 +93,12 @@ overshoot of 0% at tt, below 0.0001% at slow_cold and 0.10% at fast_hot, and a r
 A dip to 0.9 V, which the bench does not run, still gives 4.1% at slow_cold in a standalone deck, from another
 cause. During such a dip the buffer's first stage lacks headroom and out stays near 0.72 V while vcore sags to
 0.15 V, and on the return pbias lags the supply, so that the output units push out up before the loop recovers.
-This case is not cured.
+This case is not cured, and it is listed in signoff/pending. A copy of the brownout bench with dips to 0.7, 0.9,
+1.1 and 1.3 V, run by `signoff sim` on the extracted core, gave 4.06% at slow_cold for the 0.9 V dip and at most
+0.85% for every other case and corner. Its waveforms show the tail node within 13 mV of the supply while the supply
+climbs through 1.25 V, so the pfet_01v8 input pair, which needs about vcore + 1.1 V at slow_cold, leaves the
+output stage without control. A trial 2 pF bypass from pbias to vdd, which makes the output units follow the
+returning supply, only lowered the figure to 3.03%, and it is not in the design.
 
 ## Start-up pull-up current once the bias runs
 
