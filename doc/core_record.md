@@ -9,16 +9,16 @@ n-well at ptop. Ten equal res_high_po units from psum to nsum tap vcore two unit
 
 Both feeds are pbias units with a pfet_01v8_lvt cascode (W=8 L=4) whose gate, pcascode, comes from a wide
 pfet_01v8 diode on a quarter-unit nbias sink. The cascodes hold each feed at 0.19 V or more and themselves at
-0.13 V or more at slow_cold from -40 to 85 C, read from operating points of the core on its bias at the three
-corners.
+0.13 V or more at slow_cold from -40 to 85 C, in operating-point decks of the core on its bias that were run
+while the cascodes were sized and are not among the project's benches.
 
-All figures below come from the core bench, `signoff sim signoff/vref.toml core --corner tt,slow_cold,fast_hot`,
-run on 2026-12-25 on the schematic of the final core. The bench runs the core on the real vref_bias and
+All figures below come from `make record`, which runs the core bench and the core_flicker bench on the schematic
+of the final core at tt, slow_cold and fast_hot, on 2026-12-25. The bench runs the core on the real vref_bias and
 vref_startup, with a 75 pF capacitor on vcore in place of the buffer's input filter and rail held at 0.8 V
 through 1 kOhm, as the trimmed output holds it. The corner fixes process, supply and passives, and the bench
 sweeps temperature from -40 to 85 C itself. Slopes are the end-point difference over 125 K. Noise is integrated
-from 100 Hz to 100 kHz at vcore and at the corner's own temperature. The flicker table comes from the
-core_flicker bench of `make record`, which probes devices by instance name and so runs on the schematic only.
+from 100 Hz to 100 kHz at vcore and at the corner's own temperature. The flicker table comes from the core_flicker bench, which probes devices by instance name and so runs on the
+schematic only. The drawn core's own figures are in doc/vref_core_layout.md.
 
 ## Operating points
 
