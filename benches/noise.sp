@@ -54,6 +54,7 @@ if next lt 64
     set code = "$next"
   end
 end
+
 * trim point at the chosen code
 alterparam code=$code
 reset
