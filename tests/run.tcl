@@ -57,9 +57,10 @@ if {[file exists signoff/pending]} {
 }
 
 # own tests
-foreach test [lsort [glob tests/test_*.tcl]] {
+foreach test [lsort [glob tests/test_*.tcl tests/test_*.py]] {
     puts "== $test"
-    set status [catch {exec tclsh $test 2>@1} output]
+    set interpreter [expr {[file extension $test] eq ".py" ? "python3" : "tclsh"}]
+    set status [catch {exec $interpreter $test 2>@1} output]
     puts $output
     foreach line [split $output "\n"] {
         if {[string match "pass: *" $line]} {
