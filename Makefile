@@ -4,8 +4,11 @@ TRIM_GAIN := 3.30
 TCLSH := tclsh
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+VENV := build/venv
+MATPLOTLIB := matplotlib==3.11.2
+PLOTS_FLAGS ?=
 
-.PHONY: all sim test trim crossings record layout layout-png clean
+.PHONY: all sim test trim crossings record layout layout-png plots clean
 
 all: sim
 
@@ -39,6 +42,13 @@ layout:
 # picture of the drawn core for its document
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/vref_core.gds doc/vref_core_layout.png
+
+# datasheet plots from the curve benches, outside CI
+# PLOTS_FLAGS=--read plots the existing run folders without running signoff again.
+plots: layout
+	test -x $(VENV)/bin/python || $(PYTHON_EXE) -m venv $(VENV)
+	$(VENV)/bin/python -c "import matplotlib" 2> /dev/null || $(VENV)/bin/python -m pip install --quiet $(MATPLOTLIB)
+	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_FLAGS)
 
 test: layout
 	$(TCLSH) tests/run.tcl $(TRIM_GAIN)

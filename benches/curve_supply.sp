@@ -1,0 +1,112 @@
+* Output against supply at the trimmed code, 27 C
+.include circuits/vref.spice
+.include benches/vref_dut.inc
+.include benches/windows.inc
+.nodeset v(xdut.pbias)={vdd-0.45} v(xdut.nbias)=0.45
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+
+* trim condition
+* Every reset restores the corner's temperature, so the trim temperature is set after each one.
+alterparam vdd=1.8
+reset
+option temp=27
+
+* successive approximation, the output rises with the code
+set code = 0
+foreach bit 32 16 8 4 2 1
+  let trial = $code + $bit
+  set trial = "$&trial"
+  alterparam code=$trial
+  reset
+  option temp=27
+  op
+  let low = v(out) lt 0.8
+  if low
+    set code = "$trial"
+  end
+end
+
+* keep the neighbour that lands closer to 0.8 V
+alterparam code=$code
+reset
+option temp=27
+op
+let below = 0.8 - v(out)
+set below = "$&below"
+let next = $code + 1
+if next lt 64
+  set next = "$&next"
+  alterparam code=$next
+  reset
+  option temp=27
+  op
+  let above = v(out) - 0.8
+  if above lt $below
+    set code = "$next"
+  end
+end
+
+* trim point at the chosen code
+alterparam code=$code
+reset
+option temp=27
+op
+let trim_temp_c = v(temperature)
+let trim_vdd_v = v(vdd)
+set trim_temp = "$&trim_temp_c"
+set trim_vdd = "$&trim_vdd_v"
+
+* sweep the supply from zero at the trim point
+* Only Vdd is swept. The trim drives and the monitor's supply stay at their 1.8 V levels, so a high
+* pin sits above vdd below 1.8 V, which only drives its inverter's nfet harder.
+dc vdd 0 1.98 0.01
+let supply_v = v(vdd)
+let out_v = v(out)
+let bias_ua = i(vmonitor)*1e6
+let vcore_v = v(xdut.vcore)
+wrdata curve_supply.txt supply_v out_v bias_ua vcore_v
+
+* output at the ends of the supply range and at the trim supply
+meas dc out_1v62 find v(out) at=1.62
+meas dc out_1v8 find v(out) at=1.8
+meas dc out_1v98 find v(out) at=1.98
+meas dc bias_1v8 find i(vmonitor) at=1.8
+let line = abs(out_1v98 - out_1v62)/0.36*1e3
+
+* drop-out, the highest supply at which out is more than 1% away from its value at 1.8 V
+let outside = abs(out_v - out_1v8) gt 0.01*out_1v8
+let dropout = vecmax(outside*supply_v)
+
+* live circuit over the supply range
+* Points below 1.62 V are lifted into every window, so that only the supply range is judged.
+let below = supply_v lt 1.619
+let live = vecmin(bias_ua + below*bias_low) ge bias_low and vecmax(bias_ua*(1 - below)) le bias_high
+let live = live and vecmin(out_v + below*out_low) ge out_low and vecmax(out_v*(1 - below)) le out_high
+let live = live and vecmin(vcore_v + below*vcore_low) ge vcore_low and vecmax(vcore_v*(1 - below)) le vcore_high
+
+* figures, only with a live circuit over the supply range
+let ibias_ua = bias_1v8*1e6
+let trim_code = $code
+let trim_temp_c = $trim_temp
+let trim_vdd_v = $trim_vdd
+let vout_1v62_v = out_1v62
+let vout_1v8_v = out_1v8
+let vout_1v98_v = out_1v98
+let line_mv_per_v = line
+let dropout_v = dropout
+let dead = 1 - live
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_1v62_v vout_1v8_v vout_1v98_v line_mv_per_v dropout_v
+  if live
+    let value = $name
+    echo "$name = $&value"
+  end
+  if dead
+    echo "$name = nan"
+  end
+end
+.endc
+.end
