@@ -8,7 +8,7 @@ VENV := build/venv
 MATPLOTLIB := matplotlib==3.11.2
 PLOTS_FLAGS ?=
 
-.PHONY: all sim test trim crossings record layout layout-png plots clean
+.PHONY: all sim test trim crossings record layout layout-png model plots clean
 
 all: sim
 
@@ -43,12 +43,25 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/vref_core.gds doc/vref_core_layout.png
 
-# datasheet plots from the curve benches, outside CI
+# model bench at three corners, then the model's budget, spread and noise density for each
+MODEL_RUNS := build/signoff/model/spec/model
+MODEL_CORNERS := tt slow_cold fast_hot
+model: layout
+	signoff sim signoff/vref.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/model
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+		python3 model/vref_model.py $(MODEL_RUNS)/$$corner/model_parameters.json \
+			--noise-file build/model/noise_$$corner.txt > build/model/report_$$corner.txt || exit 1; \
+		cat build/model/report_$$corner.txt; \
+	done
+
+# datasheet plots from the curve benches and the model, outside CI
 # PLOTS_FLAGS=--read plots the existing run folders without running signoff again.
-plots: layout
+plots: model
 	test -x $(VENV)/bin/python || $(PYTHON_EXE) -m venv $(VENV)
 	$(VENV)/bin/python -c "import matplotlib" 2> /dev/null || $(VENV)/bin/python -m pip install --quiet $(MATPLOTLIB)
-	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_FLAGS)
+	$(VENV)/bin/python scripts/datasheet_plots.py $(PLOTS_FLAGS) \
+		$(foreach corner,$(MODEL_CORNERS),--noise-model $(corner)=build/model/noise_$(corner).txt)
 
 test: layout
 	$(TCLSH) tests/run.tcl $(TRIM_GAIN)

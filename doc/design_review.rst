@@ -47,7 +47,8 @@ project that covers it. Rows named there are the specification's rows in signoff
      - serious
      - The follower sits in its own p-well on deep n-well, tied to nsum. b, k and G0 come from the stacked core's
        record.
-     - core bench (doc/core_record.md), tempco. The model_output row comes with the model and is pending.
+     - core bench (doc/core_record.md), tempco, and model_output, where the model's vcore = nsum + b dVP from the
+       core run agrees with the whole circuit within 0.16 mV at out.
    * - 6
      - The divider and ladder noise lines were below the thermal floor of their resistors.
      - serious
@@ -152,7 +153,8 @@ project that covers it. Rows named there are the specification's rows in signoff
        on vdd read vcore high.
      - moderate
      - The core bench holds rail at 0.8 V through 1 kOhm, and the stability bench wires rail to out.
-     - core bench, stability. The model's handling is for the model's release.
+     - core bench, stability, and model_output. The model bench runs the core at rail 0.65, 0.8 and 0.95 V, and the
+       model solves out = vcore(out) / r with the slope that it measures (7.3 mV/V at tt).
    * - 21
      - A deep n-well tied to vdd couples the supply into nsum through its junction, which a capacitance-only
        extraction does not show.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Behavioural model of the threshold-difference reference
 
+import argparse
 import json
 import math
 import random
@@ -42,7 +43,6 @@ CORE_GROUPS = {
 CORE_DIVIDER = {"units": 10, "below": 2, "w": 0.35, "l": 140.0}
 
 # branch currents in bias units, from the core's mirror ratios
-NMOS_FEED_UNITS = 2.0
 PMOS_FEED_UNITS = 4.0
 NSUM_SINK_UNITS = 2.0 * 1.6
 PSUM_SINK_UNITS = 2.0 * 0.6
@@ -286,17 +286,15 @@ def load_parameters(path):
 class Mismatch:
     """One mismatch draw: threshold offsets in V, relative resistor errors."""
 
-    def __init__(self, seed=None, scale=1.0):
+    def __init__(self, seed=None):
         self.values = {}
         self.ladder = {"top": [], "unit": [], "bottom": []}
-        self.seed = seed
-        self.scale = scale
         self.generator = random.Random(seed) if seed is not None else None
 
     def draw(self, sigma):
         if self.generator is None:
             return 0.0
-        return self.generator.gauss(0.0, sigma * self.scale)
+        return self.generator.gauss(0.0, sigma)
 
     @staticmethod
     def threshold_sigma(device, units, w, l):
@@ -344,8 +342,8 @@ def ladder_sigmas(parameters):
             for section, rows in parameters.segments.items()}
 
 
-def draw_mismatch(parameters, seed, scale=1.0):
-    sample = Mismatch(seed, scale)
+def draw_mismatch(parameters, seed):
+    sample = Mismatch(seed)
     for name, sigma in mismatch_sigmas(parameters).items():
         sample.values[name] = sample.draw(sigma)
     for section, sigmas in ladder_sigmas(parameters).items():
@@ -402,6 +400,7 @@ def core_offsets(parameters, temperature, sample):
     currents = branch_currents(parameters)
 
     # bias unit current, beta multiplier with its loop gain taken as ln(K)
+    # The bias block's NMOS units run near the core diode's current density, so they share its gm/Id.
     bias = -(v["bias_nmos"] * diode + v["bias_pmos"] * feed) / math.log(BIAS_RATIO)
 
     # relative error of each branch current
@@ -530,7 +529,7 @@ def noise_contributions(parameters, code=TYPICAL_CODE):
         shaped = abs(vcore_filter(parameters, index))
         core.append((loop * shaped * parameters.core_density[index]) ** 2)
         buffer.append((loop / reference * parameters.buffer_density[index]) ** 2)
-    return {"core": core, "buffer": buffer}
+    return {"core": core, "buffer_ladder": buffer}
 
 
 def noise_density(parameters, code=TYPICAL_CODE):
@@ -603,6 +602,22 @@ def budget(parameters):
     return rows
 
 
+def trimmed_budget(parameters, temperatures=(-40, -15, 10, 27, 50, 85), supplies=(1.62, 1.98)):
+    """Trimmed error without mismatch: the code's residual, then temperature and supply about it."""
+    code = trim_code(parameters)
+    trimmed = output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, code)
+    over_temperature = [output(parameters, t, TRIM_SUPPLY, code) - trimmed for t in temperatures]
+    over_supply = [output(parameters, TRIM_TEMPERATURE, s, code) - trimmed for s in supplies]
+    corners = [output(parameters, t, s, code) for t in temperatures for s in (TRIM_SUPPLY,) + tuple(supplies)]
+    return {
+        "code": code,
+        "residual": trimmed - TARGET,
+        "temperature": (min(over_temperature), max(over_temperature)),
+        "supply": (min(over_supply), max(over_supply)),
+        "range": (min(corners), max(corners)),
+    }
+
+
 def statistics(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
@@ -640,42 +655,68 @@ def spread(parameters, samples=500, seed=1, temperatures=(-40, -15, 10, 27, 50, 
 
 # Command line
 def main(arguments):
-    if len(arguments) not in (1, 2):
-        print("usage: vref_model.py PARAMETERS.json [SAMPLES]", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="Behavioural model of the reference at one corner")
+    parser.add_argument("parameters", help="model_parameters.json from a model bench run")
+    parser.add_argument("--samples", type=int, default=500, help="mismatch samples for the spread (default 500)")
+    parser.add_argument("--noise-file", help="write the output noise density at the trimmed code to this file")
+    options = parser.parse_args(arguments)
     try:
-        parameters = load_parameters(arguments[0])
-        samples = int(arguments[1]) if len(arguments) == 2 else 500
-    except (ModelInputError, ValueError) as error:
+        parameters = load_parameters(options.parameters)
+        if options.samples < 2:
+            raise ModelInputError("--samples needs 2 or more")
+    except ModelInputError as error:
         print("vref_model: %s" % error, file=sys.stderr)
         return 1
+    samples = options.samples
 
-    print("corner %s" % parameters.corner)
+    # nominal figures
+    print("corner %s, from %s" % (parameters.corner, options.parameters))
     print("out at 27 C, 1.8 V, code 32: %.5f V" % output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, TYPICAL_CODE))
-    print("trim code, no mismatch: %d" % trim_code(parameters))
+    print("core: b %.4f, rail slope at 27 C %.2f mV/V, supply slope %.3f mV/V"
+          % (parameters.b, parameters.rail_slope_fit[0] * 1e3, parameters.core_supply_slope * 1e3))
+    print("buffer: offset at 27 C %+.3f mV, dc gain %.1f dB"
+          % (parameters.offset_fit[0] * 1e3, -20.0 * math.log10(abs(inverse_gain(parameters, TRIM_TEMPERATURE)))))
+
+    # noise by block
     density = noise_density(parameters)
     print("noise 100 Hz to 100 kHz, code 32: %.2f uVrms" % (integrated_noise(parameters.frequency, density) * 1e6))
-    parts = noise_contributions(parameters)
-    for name, power in parts.items():
-        print("  %-8s %.2f uVrms" % (name, math.sqrt(integrate_power(parameters.frequency, power)) * 1e6))
+    for name, power in noise_contributions(parameters).items():
+        print("  %-14s %.2f uVrms" % (name, math.sqrt(integrate_power(parameters.frequency, power)) * 1e6))
 
-    print("error budget at 3 sigma, out at 27 C, 1.8 V, code 32")
+    # trimmed error without mismatch
+    trimmed = trimmed_budget(parameters)
+    print("trimmed without mismatch: code %d, residual %+.2f mV, temperature %+.2f to %+.2f mV, supply %+.2f to %+.2f mV"
+          % (trimmed["code"], trimmed["residual"] * 1e3, trimmed["temperature"][0] * 1e3, trimmed["temperature"][1] * 1e3,
+             trimmed["supply"][0] * 1e3, trimmed["supply"][1] * 1e3))
+
+    # mismatch terms
+    print("mismatch budget, each term alone at +3 sigma, out at 27 C, 1.8 V, code 32")
     squares = 0.0
     for name, sigma, shift in budget(parameters):
         squares += shift * shift
         print("  %-22s sigma %-10s out %+.2f mV" % (name, "-" if math.isnan(sigma) else "%.3g" % sigma, shift * 1e3))
     print("  %-22s %-16s out %.2f mV" % ("root sum of squares", "", math.sqrt(squares) * 1e3))
 
+    # spread over samples
     result = spread(parameters, samples)
     mean, sigma = result["untrimmed"]
     print("untrimmed out, code 32: mean %.4f V, sigma %.2f mV, %d samples from seed %d"
           % (mean, sigma * 1e3, result["samples"], result["seed"]))
     high_mean, high_sigma = result["highest"]
     low_mean, low_sigma = result["lowest"]
-    print("trimmed out over -40 to 85 C and 1.62 to 1.98 V: %.4f to %.4f V (mean -3 sigma, mean +3 sigma)"
+    print("trimmed out over -40 to 85 C and 1.62 to 1.98 V: %.4f to %.4f V (mean - 3 sigma of the lowest, mean + 3 sigma of the highest)"
           % (low_mean - 3 * low_sigma, high_mean + 3 * high_sigma))
     print("trim codes %d to %d" % result["codes"])
-    print("code step: %.3f %% to %.3f %%" % (result["step_least"] * 100, result["step_greatest"] * 100))
+    print("code step at 27 C, 1.8 V: %.3f %% to %.3f %% of out" % (result["step_least"] * 100, result["step_greatest"] * 100))
+
+    # density at the trimmed code, for the datasheet
+    if options.noise_file:
+        code = trim_code(parameters)
+        with open(options.noise_file, "w") as handle:
+            handle.write("frequency_hz model_v_per_rthz\n")
+            for frequency, value in zip(parameters.frequency, noise_density(parameters, code)):
+                handle.write("%.6e %.6e\n" % (frequency, value))
+        print("noise density at code %d written to %s" % (code, options.noise_file))
     return 0
 
 

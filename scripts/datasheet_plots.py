@@ -224,7 +224,7 @@ def footer(bench, runs, commit, ran, models=None):
     ]
     if models:
         sources = ", ".join(f"{corner}={name}" for corner, name in models.items())
-        lines.append(f"Dashed: model densities from {sources}.")
+        lines.append(f"Dashed: the behavioural model at the same code, from make model ({sources}).")
     return "\n".join(lines)
 
 

@@ -109,3 +109,20 @@ nbias gave 34.6 nA, but the psrr bench on that version lost 1.0 to 2.0 dB at 10 
 nbias couples the supply into the bias. Six always-on pfet_01v8 with their gates on vss now sit between vdd and the
 three-device pull-up and degenerate it. The start-up bench on commit 0aa30f6 gives 36.1 nA at fast_hot, 12.4 nA at
 tt and 0.86 nA at slow_cold, and the injector's gate stays at least 452 mV below its threshold.
+
+## Model bench read the core within its solver tolerance
+
+The first model core run, at ngspice's default reltol of 1e-3, read psum 0.48 mV high at 27 C and rail 0.8 V
+against the runs at 0.65 and 0.95 V, so the rail slope came out uneven and vcore about 0.12 mV off, which is
+0.38 mV at out (model_core.sp by hand on the tt header, before the bench existed). The tolerance is relative to
+the node voltage, so a 0.6 V node may sit 0.6 mV from its solution. The model decks now set reltol = 1e-5 and
+vntol = 1e-8, and the same points then lie on a line within 0.03 mV.
+
+## Mismatch spread of the first model twice the transistors'
+
+The first mismatch terms turned each threshold offset of a mirror into a current error with the weak-inversion
+gm/Id, 1/(n UT). The model then gave an untrimmed sigma of 8.2 mV at tt (`python3 model/vref_model.py` on the tt
+model bench run) against 3.8 mV from 30 transistor samples. The core's feeds (pfet_01v8_lvt W2 L8 at 0.24 uA) sit
+in moderate inversion, where the model core run's replica of one feed unit gives a gm/Id of 8.7 /V against about
+28 /V in weak inversion. The core run now measures gm/Id on a replica of each device kind at its branch current,
+and the buffer run on the buffer's own input devices, and the model gives 3.87 mV.

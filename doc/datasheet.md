@@ -1,0 +1,208 @@
+# rodvth datasheet
+
+rodvth is a trimmed 0.8 V voltage reference for the always-on domain of a low-power radio SoC in SKY130
+(sky130A). It draws about 9.1 uA from a 1.62 to 1.98 V supply, works from -40 to 85 C, and drives up to 50 pF
+and 1 uA of DC load. It has no bipolar device. The reference voltage is the sum of two threshold-voltage
+differences with opposite temperature coefficients: nfet_01v8 against nfet_01v8_lvt, which falls with
+temperature, and pfet_01v8 against pfet_01v8_lvt, which rises. The two pairs are stacked in one core, and a
+divider takes b = 0.2 of the PMOS difference, so that the core's output vcore (about 0.24 V) is flat at 27 C. A
+two-stage Miller amplifier scales vcore by about 3.3 to out through a 64-tap res_high_po ladder, and six static
+trim pins select the tap.
+
+The core is drawn and extracted. The start-up, bias, buffer and trim blocks are schematic transistors with
+estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| out | output | 0.8 V after trim, up to 50 pF and 1 uA of DC load to vss |
+| trim0 to trim5 | input | trim code, trim5 the most significant bit, static CMOS levels |
+
+The trim pins have no pull resistor, because a pull device would draw current from the coin cell. You must drive
+every pin to vss or vdd, for example from fuses or an always-on register. Code 32 (trim5 high, the others low) is
+the typical code. The output rises with the code.
+
+## Operating conditions
+
+| Condition | Least | Greatest | Unit |
+|---|---|---|---|
+| Supply, vdd | 1.62 | 1.98 | V |
+| Die temperature | -40 | 85 | C |
+| Load capacitance on out | 2 | 50 | pF |
+| DC load current from out | 0 | 1 | uA |
+| Supply ramp at power-up | 10 | | us |
+
+Below about 1.35 V of supply out falls out of regulation (the supply curve below). Every figure in this datasheet
+holds only inside these conditions.
+
+## Performance
+
+The table holds the specification's rows and the project's own rows from the sign-off run of `.ci/run` on a
+clean clone (the run is named in the README's results section). The Source column says which netlist the figure
+comes from. "Extracted core" is the whole circuit with the drawn core extracted by Magic (capacitance only) and
+the other blocks schematic. "Schematic" is every block schematic. "Model" is the behavioural model below. Worst
+is the worst over the typical (tt), slow and cold (slow_cold: ss, -40 C, 1.62 V, high R and C) and fast and hot
+(fast_hot: ff, 85 C, 1.98 V, low R and C) corners, and for the trim rows the mean plus or minus 3 sigma of 30
+mismatch samples at each corner.
+
+RESULTS_TABLE
+
+## Typical curves
+
+The plots come from `make plots`, which runs the curve benches of design/vref_design.toml and the model at the
+three corners, and draws them with scripts/datasheet_plots.py. Each plot names its command, its netlist and its
+commit in its footer.
+
+![Output against temperature](datasheet_temperature.png)
+
+Each curve is the change of out from its 27 C value. Trimmed at 27 C and 1.8 V, the box coefficient is at most
+13.9 ppm/C, or 1.4 mV over the range, at fast_hot. The residual is a bow with its vertex near 27 C, so a part
+trimmed at 27 C stays on one side of its trimmed value.
+
+![Output against supply](datasheet_supply.png)
+
+The output changes by at most 0.15 mV/V over 1.62 to 1.98 V. It is within 1% of its final value above 1.32 to
+1.36 V of supply.
+
+![Output noise density](datasheet_noise.png)
+
+The solid lines are the transistors' .noise estimate at the trimmed code with 50 pF, and the dashed lines are the
+model at the same code. Flicker noise sets the slope at low frequency. The vcore filter (85.6 pF against the
+core's 0.31 MOhm source impedance) has its pole near 6.3 kHz, and the loop's closed-loop bandwidth is near 26 kHz
+at code 32 (model, tt).
+
+![Trim transfer](datasheet_trim.png)
+
+![Start-up](datasheet_startup.png)
+
+From a 10 us supply ramp, out is within 1% of its final value after at most 171 us (slow_cold). The bias copy
+settles within 25 us.
+
+## Trimming in production
+
+The trim corrects 14.6% low to 15.0% high of the code-32 output. One code step moves out by 0.485% on average,
+from 0.415% of out at code 0 to 0.572% at code 63, because the ladder's taps are equally spaced in ratio and out
+is vcore divided by that ratio. Trim each part once, at 27 C and 1.8 V, with the same search that the trim, noise
+and supply-rejection benches use:
+
+1. Start from code 0 and try the bits from trim5 down to trim0. Keep a bit when out is still below 0.8 V with it
+   set.
+2. Compare the code found with the next code up, and keep whichever lands nearer to 0.8 V.
+
+That takes at most eight measurements of out, each after out has settled. The residual error at the trim point
+is at most half a step, 1.7 to 2.3 mV.
+
+## Accuracy budget and spread
+
+The spread figures come from the behavioural model with 500 mismatch samples (seeds 1 to 500) at each corner, from
+`make model`. The 30-sample transistor figures beside them come from
+`signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --samples 30`, run on the schematic at the same
+commit as the model figures.
+
+| Figure | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| Untrimmed out at code 32, mean | 0.7997 V | 0.7303 V | 0.8682 V | model |
+| Untrimmed out at code 32, sigma | 3.87 mV | 3.76 mV | 4.01 mV | model |
+| Untrimmed out at code 32, sigma | 3.77 mV | 3.64 mV | 3.88 mV | schematic, 30 samples |
+| Trimmed out, -40 to 85 C, 1.62 to 1.98 V, mean - 3 sigma to mean + 3 sigma | 0.7967 to 0.8043 V | 0.7963 to 0.8041 V | 0.7968 to 0.8046 V | model |
+| The same | 0.7948 to 0.8063 V | 0.7942 to 0.8058 V | 0.7971 to 0.8070 V | schematic, 30 samples |
+| Trim codes over the samples | 29 to 36 | 47 to 54 | 11 to 18 | model |
+
+The process corners move out at code 32 by -8.7% (slow_cold) and +8.6% (fast_hot). With 3 sigma of mismatch on
+top, slow_cold needs 11.3% of upward trim against the 15.0% available, and fast_hot 9.1% of downward trim against
+14.6%. The model's trimmed spread is narrower than the transistors'. Its mismatch moves out by the same amount at
+every temperature, apart from the 1/T scaling of its current terms, so it leaves out the change of temperature
+coefficient that mismatch makes. Note also that a sigma taken from 30 samples is itself uncertain by about 13%.
+
+Without mismatch, the trimmed error has three parts (model, at each corner's own code):
+
+| Part | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Trim code | 32 | 50 | 14 |
+| Residual at 27 C and 1.8 V | -0.02 mV | -0.09 mV | -0.83 mV |
+| Temperature, -40 to 85 C | 0 to +0.85 mV | -0.12 to +0.35 mV | 0 to +1.38 mV |
+| Supply, 1.62 to 1.98 V | +-0.02 mV | +-0.01 mV | +-0.03 mV |
+
+The mismatch budget at tt gives each term's shift of out at 27 C, 1.8 V and code 32 when that term alone is at
++3 sigma (the kit's Pelgrom figures for the stated area):
+
+| Term | Devices | 3-sigma shift of out |
+|---|---|---|
+| Buffer input pair | 2 x pfet_01v8 W38 L5 | -6.10 mV |
+| NMOS pair feed | 2 pfet_01v8_lvt units W2 L8 | +5.41 mV |
+| PMOS pair diode | 2 pfet_01v8_lvt units W4 L5 | -3.49 mV |
+| PMOS pair feed | 4 pfet_01v8_lvt units W2 L8 | -3.37 mV |
+| NMOS pair follower | 14 nfet_01v8_lvt units W2 L10 | -3.31 mV |
+| Buffer mirror load | 2 x nfet_01v8_lvt W40 L2 | -2.85 mV |
+| NMOS pair diode | 5 nfet_01v8 units W2 L10 | -2.13 mV |
+| nsum sink | 8 nfet_01v8 units W4 L20 | +1.73 mV |
+| b divider, below and above vcore | res_high_po w0.35 l140 | +1.51, -0.75 mV |
+| PMOS pair follower | 4 pfet_01v8 units W4 L5 | +1.33 mV |
+| Buffer load resistors | res_high_po w0.69 l420 | -0.81 mV |
+| psum sink | 3 nfet_01v8 units W4 L20 | +0.74 mV |
+| Bias block | 1 and 8 nfet_01v8 W2 L8, 2 pfet_01v8_lvt W2 L8 | +0.32, +0.62 mV |
+| Ladder, every segment | res_high_po w5.73 | 0.38 mV |
+| Root sum of squares | | 11.1 mV |
+
+## Noise
+
+The integrated output noise from 100 Hz to 100 kHz with 50 pF is 66.2 uVrms at tt and 65.1 uVrms at slow_cold
+(extracted core, .noise), inside the specification's 80 uVrms and above its 40 uVrms stretch goal. By block, the
+noise bench's contributors at tt give 38.8 uVrms from the core, 37.2 uVrms from the buffer (most of it from its
+input pair), 27.9 uVrms from the bias block and 26.8 uVrms from the trim ladder (`signoff sim signoff/vref.toml
+noise --corner tt`, extracted core). The model's split at code 32 agrees: the core with its own bias copy gives
+38.4 uVrms, and the buffer with the ladder and its bias copy 53.0 uVrms.
+
+## Behavioural model
+
+model/vref_model.py follows the architecture's equations:
+
+- vcore = nsum(T) + b dVP(T) + s_rail (out - 0.8 V) + s_vdd (vdd - 1.8 V), with nsum and dVP fitted as cubics in
+  temperature.
+- r(code) = (R_bottom + (63 - code) R_unit) / R_total, with R_bottom and R_unit relative to R_total fitted as
+  quadratics in temperature.
+- fb = vcore - Vos - out / A, so out = (vcore(out) - Vos) / (r(code) + 1 / A), solved by iteration because the
+  core's rail hangs on out.
+- The output noise density is |T|^2 (|H|^2 S_core + S_buffer), where S_core is the core's open-circuit density at
+  vcore, H = 1 / (1 + Z_core Y_in) is the vcore filter formed by the core's source impedance and the buffer's input
+  admittance, S_buffer is the buffer and ladder's own output density, and T = A / (1 + r A) is the loop's
+  closed-loop gain at the chosen code.
+- A mismatch sample draws each device group's threshold offset and each resistor's error from the kit's Pelgrom
+  figures with a fixed seed, and turns them into shifts of nsum, dVP, b, Vos and the ladder's ratios to first
+  order. The core's gm/Id values come from replicas at each branch's current, and the buffer's from its own input
+  devices.
+
+The model bench, `model` in signoff/vref.toml, takes every parameter from block runs at the corner that it is
+given. It runs the core with rail held at 0.65, 0.8 and 0.95 V over six temperatures, the ladder at every code,
+the buffer in its loop with its input driven at vcore, and then the whole circuit at codes 0, 32 and 63 over the
+same temperatures and for .noise. Every block run carries its own bias and start-up and the load that it sees in
+the reference. The bench prints model.vout_error_mv, the largest difference in out between the model and the
+transistors, and model.noise_error_db, the difference in integrated noise. At the CI run they were at most
+0.154 mV (fast_hot) and 0.147 dB (slow_cold) against the specification's 2 mV and 2 dB.
+
+The model holds only at no DC load, and at codes other than 32 it scales the buffer and ladder's noise by the
+loop gain alone. Its mismatch terms are first-order. You can run it on any model bench run:
+
+    make model
+    python3 model/vref_model.py build/signoff/model/spec/model/tt/model_parameters.json --samples 500
+
+## Layout
+
+![The drawn core](vref_core_layout.png)
+
+The core is 11716 um2 with 812 fF of extracted wiring capacitance, drawn common-centroid with dummies by
+layout/vref_core.tcl (doc/vref_core_layout.md). The buffer, trim ladder, bias and start-up are not drawn.
+
+## Logic
+
+The reference has no logic. The trim code is set on pins, so there is no RTL, no Icarus reset test and no OpenROAD
+flow.
+
+## Open items
+
+A supply dip to 0.9 V for 50 us, which lies below the specified supply range and which the brown-out bench does
+not run, makes out overshoot by 4.06% at slow_cold as the supply returns (doc/failures.md). Dips to 0, 0.3 and
+0.5 V and an output short overshoot by at most 0.08%.
