@@ -534,7 +534,7 @@ def noise_contributions(parameters, code=TYPICAL_CODE):
 
 def noise_density(parameters, code=TYPICAL_CODE):
     parts = noise_contributions(parameters, code)
-    return [math.sqrt(a + b) for a, b in zip(parts["core"], parts["buffer"])]
+    return [math.sqrt(a + b) for a, b in zip(parts["core"], parts["buffer_ladder"])]
 
 
 def integrate_power(frequency, power, low=NOISE_BAND[0], high=NOISE_BAND[1]):
