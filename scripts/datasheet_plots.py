@@ -223,8 +223,13 @@ def footer(bench, runs, commit, ran, models=None):
         f"{action} at commit {commit} by scripts/datasheet_plots.py.",
     ]
     if models:
-        sources = ", ".join(f"{corner}={name}" for corner, name in models.items())
-        lines.append(f"Dashed: the behavioural model at the same code, from make model ({sources}).")
+        # name the files by their common pattern when they follow one, so the footer keeps its four lines
+        patterns = {name.replace(corner, "CORNER") for corner, name in models.items()}
+        if len(patterns) == 1:
+            sources = patterns.pop()
+        else:
+            sources = ", ".join(f"{corner}={name}" for corner, name in models.items())
+        lines.append(f"Dashed: the behavioural model at the same code, from {sources} (make model).")
     return "\n".join(lines)
 
 
