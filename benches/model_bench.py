@@ -2,7 +2,6 @@
 # Model bench: block runs, model parameters, comparison with the whole circuit
 
 import json
-import math
 import os
 import re
 import subprocess
@@ -153,7 +152,7 @@ def trim_segments(netlist):
     return segments
 
 
-def live_bias(rows, column, windows, source):
+def live_bias(rows, column, windows):
     low, high = windows["bias_low"], windows["bias_high"]
     return all(low <= row[column] <= high for row in rows)
 
@@ -278,9 +277,9 @@ def main():
     transistor_noise = read_table(os.path.join(directory, "whole_noise.txt"), 1)
 
     # windows on every block and on the whole circuit
-    live = live_bias(need(core, "core_point", "core run"), 6, windows, "core")
-    live = live and live_bias(need(buffer, "buffer_point", "buffer run"), 6, windows, "buffer")
-    live = live and live_bias(whole, 5, windows, "whole")
+    live = live_bias(need(core, "core_point", "core run"), 6, windows)
+    live = live and live_bias(need(buffer, "buffer_point", "buffer run"), 6, windows)
+    live = live and live_bias(whole, 5, windows)
     typical = [row for row in whole if int(row[0]) == model.TYPICAL_CODE] + [whole_noise]
     live = live and all(windows["out_low"] <= row[4] <= windows["out_high"] for row in typical)
     live = live and all(windows["vcore_low"] <= row[3] <= windows["vcore_high"] for row in whole)
