@@ -99,16 +99,16 @@ is at most half a step, 1.7 to 2.3 mV.
 
 The spread figures come from the behavioural model with 500 mismatch samples (seeds 1 to 500) at each corner, from
 `make model`. The 30-sample transistor figures beside them come from
-`signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --samples 30`, run on the schematic at the same
-commit as the model figures.
+`signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --samples 30` with the drawn core extracted,
+run at commit 754c5d7, whose circuits are those of the model figures.
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | Untrimmed out at code 32, mean | 0.7997 V | 0.7303 V | 0.8682 V | model |
 | Untrimmed out at code 32, sigma | 3.87 mV | 3.76 mV | 4.01 mV | model |
-| Untrimmed out at code 32, sigma | 3.77 mV | 3.64 mV | 3.88 mV | schematic, 30 samples |
+| Untrimmed out at code 32, sigma | 3.77 mV | 3.64 mV | 3.88 mV | extracted core, 30 samples |
 | Trimmed out, -40 to 85 C, 1.62 to 1.98 V, mean - 3 sigma to mean + 3 sigma | 0.7967 to 0.8043 V | 0.7963 to 0.8041 V | 0.7968 to 0.8046 V | model |
-| The same | 0.7948 to 0.8063 V | 0.7942 to 0.8058 V | 0.7971 to 0.8070 V | schematic, 30 samples |
+| The same | 0.7948 to 0.8063 V | 0.7942 to 0.8058 V | 0.7971 to 0.8070 V | extracted core, 30 samples |
 | Trim codes over the samples | 29 to 36 | 47 to 54 | 11 to 18 | model |
 
 The process corners move out at code 32 by -8.7% (slow_cold) and +8.6% (fast_hot). With 3 sigma of mismatch on
