@@ -61,65 +61,35 @@ every failing item stands in signoff/pending, which CI prints.
 
 ## Results
 
-The table is build/signoff/vref/spec/table.md from the CI run of .ci/run on a clean clone of commit 68c6ebe on
-2026-12-25. Every row that runs the whole circuit simulates the drawn core as extracted from its layout (Magic,
-capacitance only) and the other four blocks as schematic transistors with estimated wire loads. signoff's status
-column says "on the schematic" because those four blocks stay schematic. No figure comes from the model. Worst is
-the worst figure over the corners (tt, slow_cold and fast_hot) and, for the trim rows, the mean plus or minus
-3 sigma of 30 mismatch samples. The rows from "Die temperature at the trim bench's trim point" down are the
-project's own. The two model rows are not measured yet.
+.ci/run on a clean clone of commit 90bbdd7 on 2026-12-25 passed (39 passed, 0 failed). `signoff run
+signoff/vref.toml` ended SIGNOFF PASS, with every row of the specification met at tt, slow_cold and fast_hot and
+all five planted faults caught, and `signoff run signoff/vref_core.toml` ended SIGNOFF PASS (DRC clean, LVS
+matched, layout fault caught). Every row that runs the whole circuit simulates the drawn core as extracted from
+its layout (Magic, capacitance only) and the other four blocks as schematic transistors with estimated wire loads.
+signoff's status column says "on the schematic" because those four blocks stay schematic. doc/datasheet.md holds
+that run's results table, with the source of each figure.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Supply current at 1.8 V and 27 C, load current excluded | at most 10 | 9.1196 | uA | tt | 9.1196 | 9.1196 | met on the schematic |
-| Output at the typical trim code, typical corner | at least 0.772, at most 0.828 | 0.7997 | V | tt | 0.7997 | 0.7997 | met on the schematic |
-| Output at the typical trim code lies within what the trim corrects, 14.6% low to 15.0% high | at least 0.684, at most 0.92 | 0.73038 | V | slow_cold | 0.73038 | 0.86947 | met on the schematic |
-| Box-method temperature coefficient, -40 to 85 C, typical trim code | at most 200 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met on the schematic |
-| Box-method temperature coefficient, stretch goal | at most 100 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met on the schematic (stretch) |
-| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 80 | 66.169 | uVrms | tt | 65.144 | 66.169 | met on the schematic |
-| Integrated output noise, stretch goal | at most 40 | 66.169 | uVrms | tt | 65.144 | 66.169 | missed on the schematic (stretch) |
-| Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.807 | V | fast_hot, 3sigma of 30 samples | 0.79629 | 0.807 | met on the schematic |
-| Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79417 | V | slow_cold, 3sigma of 30 samples | 0.79417 | 0.80417 | met on the schematic |
-| Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.78872 | V | tt, 3sigma of 30 samples | 0.71976 | 0.88019 | measured on the schematic (stretch) |
-| Supply rejection at 10 kHz, 2 pF load | at least 30 | 52.692 | dB | slow_cold | 52.692 | 60.485 | met on the schematic |
-| Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 81.539 | deg | slow_cold cload=50p | 81.539 | 92.606 | met on the schematic |
-| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 170.6 | us | slow_cold | 111.88 | 170.6 | met on the schematic |
-| Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 24.997 | us | slow_cold | 23.075 | 24.997 | met on the schematic |
-| Largest output difference, model against transistors | at most 2 |  | mV |  |  |  | not measured |
-| Integrated noise difference, model against transistors | at most 2 |  | dB |  |  |  | not measured |
-| Die temperature at the trim bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply at the trim bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
-| Die temperature at the noise bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply at the noise bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
-| Die temperature at the supply-rejection bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
-| Supply at the supply-rejection bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
-| Output change over 1.62 to 1.98 V at 27 C, trimmed code, magnitude | at most 1 | 0.14444 | mV/V | fast_hot | 0.027778 | 0.14444 | met on the schematic |
-| Supply rejection at 1 kHz, 2 pF load | at least 55 | 69.105 | dB | slow_cold | 69.105 | 77.547 | met on the schematic |
-| Least output NMOS current over codes 0, 32 and 63 and 0 or 1 uA of load | at least 1 | 1.2914 | uA | slow_cold | 1.2914 | 3.692 | met on the schematic |
-| Injector gate drive above its threshold once the bias runs, negative when off | at most -200 | -451.97 | mV | fast_hot | -626.05 | -451.97 | met on the schematic |
-| Start-up pull-up current from vdd once the bias runs | at most 50 | 36.098 | nA | fast_hot | 0.8577 | 36.098 | met on the schematic |
-| Largest output overshoot above its final value after a supply dip to 0, 0.3 or 0.5 V for 50 us, or a 50 us output short | at most 2 | 0.081746 | % | fast_hot | 0 | 0.081746 | met on the schematic |
-| Output within 1% of its final value after the end of the same events | at most 500 | 141.1 | us | slow_cold | 91.5 | 141.1 | met on the schematic |
-
-The same run signs off the drawn core with signoff/vref_core.toml: DRC has no error, LVS matches 60 devices and
-6 ports, the core is 11716 um2 with 812 fF of extracted wiring capacitance, and vcore's box coefficient on the
-extracted core is at most 13.3 ppm/C (fast_hot) against the project's 150 ppm/C.
-
-The trim rows were last measured with the trim search at the corner's own temperature, which the benches now
-avoid by setting 27 C after every reset. Between that run (commit 5054593) and this one, the highest trimmed
-output fell from 0.8093 V to 0.8070 V, the lowest rose from 0.7901 V to 0.7942 V, and the untrimmed spread moved
-from 0.7194 to 0.8799 V to 0.7198 to 0.8802 V. The design changed between the two runs as well (the rail, the
-cascodes and the pfet_01v8 input pair, whose offset is about half the lvt pair's), so the move is not the trim
-temperature's alone.
+| Figure | Worst over the corners | Limit |
+|---|---|---|
+| Supply current, tt | 9.12 uA | at most 10 uA |
+| Box temperature coefficient, code 32 | 16.2 ppm/C | at most 200 ppm/C |
+| Output noise, 100 Hz to 100 kHz, 50 pF | 66.2 uVrms | at most 80 uVrms (40 stretch, missed) |
+| Trimmed output, mean +- 3 sigma of 30 samples | 0.7942 to 0.8070 V | 0.772 to 0.828 V |
+| Supply rejection at 10 kHz, 2 pF | 52.7 dB | at least 30 dB |
+| Phase margin, 2 to 50 pF | 81.5 deg | at least 45 deg |
+| Start-up settling from a 10 us ramp | 171 us | at most 500 us |
+| Model against transistors, out | 0.154 mV | at most 2 mV |
+| Model against transistors, integrated noise | 0.147 dB | at most 2 dB |
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the behavioural model with its two agreement rows and its
-planted fault, and a supply dip to 0.9 V, which the brownout bench does not run, after which out overshoots by
-4.06% at slow_cold (doc/failures.md).
+signoff/pending holds no row of the specification. It lists one item of the project's own: a supply dip to
+0.9 V, which the brownout bench does not run, after which out overshoots by 4.06% at slow_cold
+(doc/failures.md).
 
 ## Documents
 
+- doc/datasheet.md: the user guide, with results, curves, trimming, the error budget and the model
 - doc/core_record.md: the stacked core's record and the choice of b, k and G0
 - doc/vref_core_layout.md: the drawn core, its matching patterns, wells, taps and sign-off figures
 - doc/crossings.md: each block's shortest bench at the crossings of the ranges

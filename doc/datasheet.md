@@ -33,22 +33,54 @@ the typical code. The output rises with the code.
 | Die temperature | -40 | 85 | C |
 | Load capacitance on out | 2 | 50 | pF |
 | DC load current from out | 0 | 1 | uA |
-| Supply ramp at power-up | 10 | | us |
+| Supply ramp time at power-up, as tested | 10 | | us |
 
 Below about 1.35 V of supply out falls out of regulation (the supply curve below). Every figure in this datasheet
 holds only inside these conditions.
 
 ## Performance
 
-The table holds the specification's rows and the project's own rows from the sign-off run of `.ci/run` on a
-clean clone (the run is named in the README's results section). The Source column says which netlist the figure
-comes from. "Extracted core" is the whole circuit with the drawn core extracted by Magic (capacitance only) and
-the other blocks schematic. "Schematic" is every block schematic. "Model" is the behavioural model below. Worst
-is the worst over the typical (tt), slow and cold (slow_cold: ss, -40 C, 1.62 V, high R and C) and fast and hot
-(fast_hot: ff, 85 C, 1.98 V, low R and C) corners, and for the trim rows the mean plus or minus 3 sigma of 30
-mismatch samples at each corner.
+The table is build/signoff/vref/spec/table.md from the run of `.ci/run` on a clean clone of commit 90bbdd7 on
+2026-12-25, which ended SIGNOFF PASS with all five planted faults of signoff/vref.toml caught. The Source column says which netlist a
+figure comes from. "Extracted core" is the whole circuit with the drawn core extracted by Magic (capacitance
+only) and the start-up, bias, buffer and trim blocks as schematic transistors with estimated wire loads, which is
+why signoff's own status reads "on the schematic". The two model rows compare the behavioural model below with
+that netlist. Worst is the worst over the typical (tt), slow and cold (slow_cold: ss, -40 C, 1.62 V, high R and
+C) and fast and hot (fast_hot: ff, 85 C, 1.98 V, low R and C) corners, and for the trim rows the mean plus or
+minus 3 sigma of 30 mismatch samples at each corner. The rows from "Die temperature at the trim bench's trim
+point" down are the project's own.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Verdict | Source |
+|---|---|---|---|---|---|---|---|---|
+| Supply current at 1.8 V and 27 C, load current excluded | at most 10 | 9.1196 | uA | tt | 9.1196 | 9.1196 | met | extracted core |
+| Output at the typical trim code, typical corner | at least 0.772, at most 0.828 | 0.7997 | V | tt | 0.7997 | 0.7997 | met | extracted core |
+| Output at the typical trim code lies within what the trim corrects, 14.6% low to 15.0% high | at least 0.684, at most 0.92 | 0.73038 | V | slow_cold | 0.73038 | 0.86947 | met | extracted core |
+| Box-method temperature coefficient, -40 to 85 C, typical trim code | at most 200 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met | extracted core |
+| Box-method temperature coefficient, stretch goal | at most 100 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met (stretch) | extracted core |
+| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 80 | 66.169 | uVrms | tt | 65.144 | 66.169 | met | extracted core |
+| Integrated output noise, stretch goal | at most 40 | 66.169 | uVrms | tt | 65.144 | 66.169 | missed (stretch) | extracted core |
+| Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.807 | V | fast_hot, 3sigma of 30 samples | 0.79629 | 0.807 | met | extracted core |
+| Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79417 | V | slow_cold, 3sigma of 30 samples | 0.79417 | 0.80417 | met | extracted core |
+| Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.78872 | V | tt, 3sigma of 30 samples | 0.71976 | 0.88019 | measured (stretch) | extracted core |
+| Supply rejection at 10 kHz, 2 pF load | at least 30 | 52.692 | dB | slow_cold | 52.692 | 60.485 | met | extracted core |
+| Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 81.539 | deg | slow_cold cload=50p | 81.539 | 92.606 | met | extracted core |
+| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 170.6 | us | slow_cold | 111.88 | 170.6 | met | extracted core |
+| Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 24.997 | us | slow_cold | 23.075 | 24.997 | met | extracted core |
+| Largest output difference, model against transistors | at most 2 | 0.15426 | mV | fast_hot | 0.076981 | 0.15426 | met | model against extracted core |
+| Integrated noise difference, model against transistors | at most 2 | 0.14677 | dB | slow_cold | 0.085262 | 0.14677 | met | model against extracted core |
+| Die temperature at the trim bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
+| Supply at the trim bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
+| Die temperature at the noise bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
+| Supply at the noise bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
+| Die temperature at the supply-rejection bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
+| Supply at the supply-rejection bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
+| Output change over 1.62 to 1.98 V at 27 C, trimmed code, magnitude | at most 1 | 0.14444 | mV/V | fast_hot | 0.027778 | 0.14444 | met | extracted core |
+| Supply rejection at 1 kHz, 2 pF load | at least 55 | 69.105 | dB | slow_cold | 69.105 | 77.547 | met | extracted core |
+| Least output NMOS current over codes 0, 32 and 63 and 0 or 1 uA of load | at least 1 | 1.2914 | uA | slow_cold | 1.2914 | 3.692 | met | extracted core |
+| Injector gate drive above its threshold once the bias runs, negative when off | at most -200 | -451.97 | mV | fast_hot | -626.05 | -451.97 | met | extracted core |
+| Start-up pull-up current from vdd once the bias runs | at most 50 | 36.098 | nA | fast_hot | 0.8577 | 36.098 | met | extracted core |
+| Largest output overshoot above its final value after a supply dip to 0, 0.3 or 0.5 V for 50 us, or a 50 us output short | at most 2 | 0.081746 | % | fast_hot | 0 | 0.081746 | met | extracted core |
+| Output within 1% of its final value after the end of the same events | at most 500 | 141.1 | us | slow_cold | 91.5 | 141.1 | met | extracted core |
 
 ## Typical curves
 
@@ -59,8 +91,8 @@ commit in its footer.
 ![Output against temperature](datasheet_temperature.png)
 
 Each curve is the change of out from its 27 C value. Trimmed at 27 C and 1.8 V, the box coefficient is at most
-13.9 ppm/C, or 1.4 mV over the range, at fast_hot. The residual is a bow with its vertex near 27 C, so a part
-trimmed at 27 C stays on one side of its trimmed value.
+13.9 ppm/C, or 1.4 mV over the range, at fast_hot. At tt and fast_hot the residual is a bow with its vertex near
+27 C, so a part trimmed at 27 C stays above its trimmed value over the whole range.
 
 ![Output against supply](datasheet_supply.png)
 
@@ -75,6 +107,8 @@ core's 0.31 MOhm source impedance) has its pole near 6.3 kHz, and the loop's clo
 at code 32 (model, tt).
 
 ![Trim transfer](datasheet_trim.png)
+
+One code step moves out by 2.9 to 5.3 mV at tt, and by 2.7 to 5.7 mV over the three corners.
 
 ![Start-up](datasheet_startup.png)
 
@@ -98,7 +132,7 @@ is at most half a step, 1.7 to 2.3 mV.
 ## Accuracy budget and spread
 
 The spread figures come from the behavioural model with 500 mismatch samples (seeds 1 to 500) at each corner, from
-`make model`. The 30-sample transistor figures beside them come from
+`make model` at commit d49b002. The 30-sample transistor figures beside them come from
 `signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --samples 30` with the drawn core extracted,
 run at commit 754c5d7, whose circuits are those of the model figures.
 
@@ -153,8 +187,9 @@ The integrated output noise from 100 Hz to 100 kHz with 50 pF is 66.2 uVrms at t
 (extracted core, .noise), inside the specification's 80 uVrms and above its 40 uVrms stretch goal. By block, the
 noise bench's contributors at tt give 38.8 uVrms from the core, 37.2 uVrms from the buffer (most of it from its
 input pair), 27.9 uVrms from the bias block and 26.8 uVrms from the trim ladder (`signoff sim signoff/vref.toml
-noise --corner tt`, extracted core). The model's split at code 32 agrees: the core with its own bias copy gives
-38.4 uVrms, and the buffer with the ladder and its bias copy 53.0 uVrms.
+noise --corner tt`, extracted core). The model splits the noise by block run instead: at code 32 and tt the
+core run (with its own bias copy) gives 38.4 uVrms, and the buffer run (buffer, ladder and their bias copy)
+53.0 uVrms.
 
 ## Behavioural model
 
@@ -180,8 +215,10 @@ given. It runs the core with rail held at 0.65, 0.8 and 0.95 V over six temperat
 the buffer in its loop with its input driven at vcore, and then the whole circuit at codes 0, 32 and 63 over the
 same temperatures and for .noise. Every block run carries its own bias and start-up and the load that it sees in
 the reference. The bench prints model.vout_error_mv, the largest difference in out between the model and the
-transistors, and model.noise_error_db, the difference in integrated noise. At the CI run they were at most
-0.154 mV (fast_hot) and 0.147 dB (slow_cold) against the specification's 2 mV and 2 dB.
+transistors, and model.noise_error_db, the difference in integrated noise. In the CI run they were at most
+0.154 mV (fast_hot) and 0.147 dB (slow_cold) against the specification's 2 mV and 2 dB. With trim pins 4 and 5
+swapped at the top level, a planted fault that no block run sees, the same bench reads 57.5 mV at tt and
+62.5 mV at fast_hot, and at slow_cold out at code 32 leaves its window, so the bench prints no figure.
 
 The model holds only at no DC load, and at codes other than 32 it scales the buffer and ladder's noise by the
 loop gain alone. Its mismatch terms are first-order. You can run it on any model bench run:
