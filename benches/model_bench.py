@@ -11,7 +11,6 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import vref_model as model  # noqa: E402
 
-TEMPERATURES = (-40.0, -15.0, 10.0, 27.0, 50.0, 85.0)
 COMPARED_CODES = (0, 32, 63)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -171,7 +170,7 @@ def read_windows():
 # Parameters from the block runs
 def core_parameters(found):
     names = ["temperature", "rail", "supply", "nsum", "psum", "vcore", "bias_ua"]
-    points = need(found, "core_point", "core run", len(TEMPERATURES) * 3)
+    points = need(found, "core_point", "core run", len(model.TEMPERATURES) * 3)
     supply = need(found, "core_supply", "core run", 2)
     gm = need(found, "core_gm", "core run", 1)[0]
     return {"rail0": 0.8, "points": [dict(zip(names, row)) for row in points],
@@ -181,14 +180,14 @@ def core_parameters(found):
 
 
 def ladder_parameters(found, segments):
-    points = need(found, "ladder_point", "ladder run", model.CODES + 3 * (len(TEMPERATURES) - 1))
+    points = need(found, "ladder_point", "ladder run", model.CODES + 3 * (len(model.TEMPERATURES) - 1))
     return {"points": [{"code": row[0], "temperature": row[1], "ratio": row[2]} for row in points],
             "segments": segments}
 
 
 def buffer_parameters(found):
     names = ["code", "temperature", "supply", "inp", "fb", "out", "bias_ua"]
-    points = need(found, "buffer_point", "buffer run", len(TEMPERATURES) * len(COMPARED_CODES))
+    points = need(found, "buffer_point", "buffer run", len(model.TEMPERATURES) * len(COMPARED_CODES))
     supply = need(found, "buffer_supply", "buffer run", 2)
     gm = need(found, "buffer_gm", "buffer run", 1)[0]
     return {"points": [dict(zip(names, row)) for row in points],
@@ -235,7 +234,6 @@ def compare(parameters, whole, noise_total, transistor_density):
         "worst_key": worst_key,
         "worst": worst,
         "model_noise": model_noise,
-        "transistor_noise": noise_total,
         "noise_db": model.decibels(model_noise, noise_total),
         "density": density,
         "transistor_density": transistor_density,
@@ -271,7 +269,7 @@ def main():
 
     # whole circuit
     whole_found = run_deck("whole", "benches/model_whole.sp", directory, header, netlist)
-    whole = need(whole_found, "whole_point", "whole run", len(TEMPERATURES) * len(COMPARED_CODES))
+    whole = need(whole_found, "whole_point", "whole run", len(model.TEMPERATURES) * len(COMPARED_CODES))
     whole_noise = need(whole_found, "whole_noise_point", "whole run", 1)[0]
     noise_total = need(whole_found, "whole_noise_total", "whole run", 1)[0][0]
     transistor_noise = read_table(os.path.join(directory, "whole_noise.txt"), 1)

@@ -14,6 +14,8 @@ TARGET = 0.8
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 NOISE_BAND = (100.0, 100e3)
+TEMPERATURES = (-40.0, -15.0, 10.0, 27.0, 50.0, 85.0)
+SUPPLIES = (1.62, 1.8, 1.98)
 
 # Pelgrom coefficients of threshold, V um, from the kit's models_global
 PELGROM_VTH = {
@@ -115,6 +117,20 @@ def field(data, key, where):
     return data[key]
 
 
+def supply_slope(steps, value, where):
+    """Slope of value against supply through the points, about the first point's supply."""
+    if len({p["supply"] for p in steps}) < 2:
+        raise ModelInputError("%s: one supply level only" % where)
+    supply0 = steps[0]["supply"]
+    return supply0, polyfit([p["supply"] - supply0 for p in steps], [value(p) for p in steps], 1)[1]
+
+
+def complex_column(data, name, where, count):
+    real = numbers(field(data, name + "_re", where), "%s.%s_re" % (where, name), count)
+    imaginary = numbers(field(data, name + "_im", where), "%s.%s_im" % (where, name), count)
+    return [complex(a, b) for a, b in zip(real, imaginary)]
+
+
 def records(data, key, names, where):
     rows = field(data, key, where)
     if not isinstance(rows, list) or not rows:
@@ -184,20 +200,13 @@ class Parameters:
         at_trim = [p for p in nominal if abs(p["temperature"] - TRIM_TEMPERATURE) < 0.01]
         if not at_trim:
             raise ModelInputError("core: no point at 27 C")
-        steps = at_trim + supply_points
-        if len({p["supply"] for p in steps}) < 2:
-            raise ModelInputError("core: one supply level only")
-        self.core_supply0 = at_trim[0]["supply"]
-        self.core_supply_slope = polyfit([p["supply"] - self.core_supply0 for p in steps], [p["vcore"] for p in steps], 1)[1]
+        self.core_supply0, self.core_supply_slope = supply_slope(at_trim + supply_points, lambda p: p["vcore"], "core")
 
     # ladder: the ratio fb/out at every code at 27 C and three codes over temperature
     def _ladder(self, ladder):
         points = records(ladder, "points", ["code", "temperature", "ratio"], "ladder")
-        self.ladder_codes = {}
-        for p in points:
-            if abs(p["temperature"] - TRIM_TEMPERATURE) < 0.01:
-                self.ladder_codes[int(round(p["code"]))] = p["ratio"]
-        if sorted(self.ladder_codes) != list(range(CODES)):
+        codes = {int(round(p["code"])) for p in points if abs(p["temperature"] - TRIM_TEMPERATURE) < 0.01}
+        if sorted(codes) != list(range(CODES)):
             raise ModelInputError("ladder: the 27 C points do not cover codes 0 to 63")
         ends = {}
         for code in (0, CODES - 1):
@@ -237,17 +246,13 @@ class Parameters:
                    and int(round(p["code"])) == TYPICAL_CODE]
         if not at_trim:
             raise ModelInputError("buffer: no point at 27 C and code 32")
-        steps = at_trim + supply_points
-        if len({p["supply"] for p in steps}) < 2:
-            raise ModelInputError("buffer: one supply level only")
         stage = field(buffer, "input_stage", "buffer")
         self.input_stage = {name: number(field(stage, name, "buffer.input_stage"), "buffer.input_stage." + name)
                             for name in ("pair_gm", "pair_current", "load_gm", "load_current")}
         if any(value <= 0 for value in self.input_stage.values()):
             raise ModelInputError("buffer.input_stage: zero or negative")
-        self.buffer_supply0 = at_trim[0]["supply"]
-        self.buffer_supply_slope = polyfit([p["supply"] - self.buffer_supply0 for p in steps],
-                                           [p["inp"] - p["fb"] for p in steps], 1)[1]
+        self.buffer_supply0, self.buffer_supply_slope = supply_slope(at_trim + supply_points,
+                                                                     lambda p: p["inp"] - p["fb"], "buffer")
 
     # noise: block densities, vcore source impedance, buffer gain and input admittance
     def _noise(self, noise):
@@ -259,15 +264,9 @@ class Parameters:
             raise ModelInputError("noise.frequency: does not span 100 Hz to 100 kHz")
         self.core_density = numbers(field(noise, "core_density", "noise"), "noise.core_density", count)
         self.buffer_density = numbers(field(noise, "buffer_density", "noise"), "noise.buffer_density", count)
-        self.core_impedance = [complex(a, b) for a, b in zip(
-            numbers(field(noise, "core_impedance_re", "noise"), "noise.core_impedance_re", count),
-            numbers(field(noise, "core_impedance_im", "noise"), "noise.core_impedance_im", count))]
-        self.buffer_gain = [complex(a, b) for a, b in zip(
-            numbers(field(noise, "buffer_gain_re", "noise"), "noise.buffer_gain_re", count),
-            numbers(field(noise, "buffer_gain_im", "noise"), "noise.buffer_gain_im", count))]
-        self.input_admittance = [complex(a, b) for a, b in zip(
-            numbers(field(noise, "input_admittance_re", "noise"), "noise.input_admittance_re", count),
-            numbers(field(noise, "input_admittance_im", "noise"), "noise.input_admittance_im", count))]
+        self.core_impedance = complex_column(noise, "core_impedance", "noise", count)
+        self.buffer_gain = complex_column(noise, "buffer_gain", "noise", count)
+        self.input_admittance = complex_column(noise, "input_admittance", "noise", count)
         if any(d < 0 for d in self.core_density + self.buffer_density):
             raise ModelInputError("noise: negative density")
         self.noise_code = int(round(number(field(noise, "code", "noise"), "noise.code")))
@@ -351,12 +350,11 @@ def draw_mismatch(parameters, seed):
     return sample
 
 
-def single_term(parameters, name, value):
-    """A sample with one term set and every other one zero."""
+def zero_sample(parameters):
+    """A sample with every term zero, for setting terms one at a time."""
     sample = Mismatch()
     sample.values = {key: 0.0 for key in mismatch_sigmas(parameters)}
     sample.ladder = {section: [0.0] * len(rows) for section, rows in parameters.segments.items()}
-    sample.values[name] = value
     return sample
 
 
@@ -588,33 +586,33 @@ def budget(parameters):
     nominal = output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, TYPICAL_CODE)
     rows = []
     for name, sigma in mismatch_sigmas(parameters).items():
-        shifted = output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, TYPICAL_CODE, single_term(parameters, name, 3.0 * sigma))
+        sample = zero_sample(parameters)
+        sample.values[name] = 3.0 * sigma
+        shifted = output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, TYPICAL_CODE, sample)
         rows.append((name, sigma, shifted - nominal))
 
     # ladder segments: their 3-sigma shifts add as a root sum of squares
     total = 0.0
     for section, sigmas in ladder_sigmas(parameters).items():
         for index, sigma in enumerate(sigmas):
-            sample = single_term(parameters, next(iter(mismatch_sigmas(parameters))), 0.0)
+            sample = zero_sample(parameters)
             sample.ladder[section][index] = 3.0 * sigma
             total += (output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, TYPICAL_CODE, sample) - nominal) ** 2
     rows.append(("ladder", float("nan"), math.sqrt(total)))
     return rows
 
 
-def trimmed_budget(parameters, temperatures=(-40, -15, 10, 27, 50, 85), supplies=(1.62, 1.98)):
+def trimmed_budget(parameters, temperatures=TEMPERATURES, supplies=(SUPPLIES[0], SUPPLIES[-1])):
     """Trimmed error without mismatch: the code's residual, then temperature and supply about it."""
     code = trim_code(parameters)
     trimmed = output(parameters, TRIM_TEMPERATURE, TRIM_SUPPLY, code)
     over_temperature = [output(parameters, t, TRIM_SUPPLY, code) - trimmed for t in temperatures]
     over_supply = [output(parameters, TRIM_TEMPERATURE, s, code) - trimmed for s in supplies]
-    corners = [output(parameters, t, s, code) for t in temperatures for s in (TRIM_SUPPLY,) + tuple(supplies)]
     return {
         "code": code,
         "residual": trimmed - TARGET,
         "temperature": (min(over_temperature), max(over_temperature)),
         "supply": (min(over_supply), max(over_supply)),
-        "range": (min(corners), max(corners)),
     }
 
 
@@ -624,7 +622,7 @@ def statistics(values):
     return mean, sigma
 
 
-def spread(parameters, samples=500, seed=1, temperatures=(-40, -15, 10, 27, 50, 85), supplies=(1.62, 1.8, 1.98)):
+def spread(parameters, samples=500, seed=1, temperatures=TEMPERATURES, supplies=SUPPLIES):
     """Untrimmed spread, trimmed error over temperature and supply, and code steps, over samples."""
     untrimmed = []
     highest = []
