@@ -86,7 +86,8 @@ point" down are the project's own.
 
 The plots come from `make plots`, which runs the curve benches of design/vref_design.toml and the model at the
 three corners, and draws them with scripts/datasheet_plots.py. Each plot names its command, its netlist and its
-commit in its footer.
+commit in its footer. The figures quoted in this section and in the next come from that run, at commit d49b002
+with the drawn core extracted.
 
 ![Output against temperature](datasheet_temperature.png)
 
