@@ -47,7 +47,7 @@ foreach index 1 2 3 4
   set low = $lows[$index]
 
   * supply, trim pins and short for this case
-  * The trim pins follow the supply, as they would from logic on the same rail.
+  * The trim pins and en follow the supply, as they would from logic on the same rail.
   if $index eq 4
     set event_end = $short_end
     alter @vshort[pwl] = [ 0 0 20e-6 0 21e-6 $supply 70e-6 $supply 71e-6 0 ]
@@ -65,6 +65,7 @@ foreach index 1 2 3 4
     set dip = "$&dip"
     alter @vtrim{$pin}[pwl] = [ 0 $high 20e-6 $high 30e-6 $dip 80e-6 $dip 90e-6 $high ]
   end
+  alter @venable[pwl] = [ 0 $supply 20e-6 $supply 30e-6 $low 80e-6 $low 90e-6 $supply ]
   echo "case $case: supply at $low V during the event, which ends at $event_end s"
 
   * final value from a separately solved operating point

@@ -6,10 +6,13 @@
 .include benches/windows.inc
 
 Vdd vdd 0 {vdd} ac 1
-Xstartup vdd 0 pbias nbias vref_startup
-Xbias vdd 0 pbias nbias vref_bias
+Xstartup vdd 0 en pbias nbias vref_startup
+Xbias vdd 0 en pbias nbias vref_bias
 Xcore vdd 0 pbias nbias rail vcore vref_core
 Cfilter vcore 0 75p
+
+* enable, held high from the supply through 1 kOhm
+Renable vdd en 1k
 
 * rail held at the trimmed output through the buffer's closed-loop impedance
 Vrail rail_source 0 0.8

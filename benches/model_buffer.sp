@@ -9,11 +9,14 @@
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vsupply vdd 0 {vdd}
-Xstartup vdd 0 pbias nbias vref_startup
-Xbias vdd 0 pbias nbias vref_bias
-Xbuffer vdd 0 pbias inp fb out vref_buffer
+Xstartup vdd 0 en pbias nbias vref_startup
+Xbias vdd 0 en pbias nbias vref_bias
+Xbuffer vdd 0 en pbias inp fb out vref_buffer
 Xtrim vdd 0 out fb trim0 trim1 trim2 trim3 trim4 trim5 vref_trim
 Xload vdd 0 pbias nbias out load_vcore vref_core
+
+* enable, held high from the supply through 1 kOhm
+Renable vdd en 1k
 
 * input, at vcore
 Vinp inp 0 dc {vinp} ac 1

@@ -5,9 +5,12 @@
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vsupply vdd 0 {vdd}
-Xstartup vdd 0 pbias nbias vref_startup
-Xbias vdd 0 pbias nbias vref_bias
+Xstartup vdd 0 en pbias nbias vref_startup
+Xbias vdd 0 en pbias nbias vref_bias
 Xcore vdd 0 pbias nbias rail vcore vref_core
+
+* enable, held high from the supply through 1 kOhm
+Renable vdd en 1k
 
 * rail, held at the output's level
 Vrail rail 0 0.8

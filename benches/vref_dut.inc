@@ -1,14 +1,14 @@
 * Whole reference on its pins
 
 * trim code and its bits
-.param code=32 ramp=10u cload=50p rload=1e12
+.param code=32 ramp=10u cload=50p rload=1e12 enable=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
 
 * supply, with a real edge
 Vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd}) ac 1
 
-Xdut vdd 0 out trim0 trim1 trim2 trim3 trim4 trim5 vref
+Xdut vdd 0 en out trim0 trim1 trim2 trim3 trim4 trim5 vref
 
 * trim pins, each driven through 1 kOhm and ramped with the supply
 Vtrim0 drive0 0 dc {vdd*bit0} pwl(0 0 {ramp} {vdd*bit0})
@@ -23,6 +23,10 @@ Rtrim2 drive2 trim2 1k
 Rtrim3 drive3 trim3 1k
 Rtrim4 drive4 trim4 1k
 Rtrim5 drive5 trim5 1k
+
+* enable, through 1 kOhm and ramped with the supply
+Venable enable_drive 0 dc {vdd*enable} pwl(0 0 {ramp} {vdd*enable})
+Renable enable_drive en 1k
 
 * load
 Cload out 0 {cload}

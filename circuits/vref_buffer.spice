@@ -1,6 +1,17 @@
 * Reference output buffer
 
-.subckt vref_buffer vdd vss pbias inp inn out
+.subckt vref_buffer vdd vss en pbias inp inn out
+
+* enable inverter
+XPinvert en_inverted en vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNinvert en_inverted en vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* holds while en is low
+* Each gate of the output stage gets its own switch, since a gate left without current can
+* float to a level that turns its device on. The output sources are off through pbias.
+XNhold_drive drive en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_sense sense en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_out out en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out to a defined level for the monitors it feeds
 
 * input tail
 * six units, 1.5 uA
@@ -97,5 +108,6 @@ Cwire_zero zero vss 2f
 Cwire_sense sense vss 2f
 Cwire_inn inn vss 3f
 Cwire_out out vss 10f
+Cwire_en_inverted en_inverted vss 2f
 
 .ends vref_buffer
