@@ -50,9 +50,10 @@ set noaskquit
 * every code and load inside this load capacitance
 set pm_min = 1000
 set nmos_min = 1000
+set load_error_max = 0
 set live = 1
-foreach load 0 1u
-  foreach trim 0 32 63
+foreach trim 0 32 63
+  foreach load 0 1u 5u
     alterparam code=$trim
     alterparam iload=$load
     reset
@@ -69,8 +70,21 @@ foreach load 0 1u
     end
     let nmos = @m.xbuffer.xno.msky130_fd_pr__nfet_01v8[id]*1e6
     echo "case code $trim load $load: output nmos $&nmos uA, out $&v(out) V"
-    if nmos lt $nmos_min
-      set nmos_min = "$&nmos"
+    if $load ne 5u
+      if nmos lt $nmos_min
+        set nmos_min = "$&nmos"
+      end
+    end
+
+    * out at this load against out unloaded at the same code
+    if $load eq 0
+      set unloaded = "$&v(out)"
+    else
+      let load_error = abs(v(out) - $unloaded)/$unloaded*100
+      echo "case code $trim load $load: out moves $&load_error % from no load"
+      if load_error gt $load_error_max
+        set load_error_max = "$&load_error"
+      end
     end
     ac dec 50 10 1e8
     let loop_gain = -v(fb)/v(inn)
@@ -89,10 +103,11 @@ end
 * figures, only with a live circuit in every case
 let pm_deg = $pm_min
 let nmos_min_ua = $nmos_min
+let load_error_pct = $load_error_max
 let ibias_ua = $ib
 let live = $live
 let dead = 1 - live
-foreach name ibias_ua nmos_min_ua pm_deg
+foreach name ibias_ua nmos_min_ua pm_deg load_error_pct
   if live
     let value = $name
     echo "$name = $&value"
