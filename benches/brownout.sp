@@ -37,18 +37,19 @@ set half_supply = "$&half_supply"
 alter @vmonitor[pwl] = [ 0 $half_supply 1 $half_supply ]
 
 * cases, each its own transient
-set cases = ( dip_0v dip_0v3 dip_0v5 short )
-set lows = ( 0 0.3 0.5 $supply )
+set cases = ( dip_0v dip_0v3 dip_0v5 dip_0v9 dip_1v2 short )
+set lows = ( 0 0.3 0.5 0.9 1.2 $supply )
 set overshoot_worst = 0
 set recover_worst = 0
+set undershoot_worst = 0
 set live = 1
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5 6
   set case = $cases[$index]
   set low = $lows[$index]
 
   * supply, trim pins and short for this case
   * The trim pins and en follow the supply, as they would from logic on the same rail.
-  if $index eq 4
+  if $index eq 6
     set event_end = $short_end
     alter @vshort[pwl] = [ 0 0 20e-6 0 21e-6 $supply 70e-6 $supply 71e-6 0 ]
   else
@@ -101,15 +102,25 @@ foreach index 1 2 3 4
     let last_outside = $event_end
   end
   let recover = (last_outside - $event_end)*1e6
-  echo "case $case: peak $&peak V, overshoot $&overshoot %, recovery $&recover us"
+
+  * largest undershoot once the supply is back or the short released
+  let after = time ge $event_end
+  let low_after = vecmin(v(out)*after + (1 - after)*$final_out)
+  let undershoot = ($final_out - low_after)/$final_out*100
+  if undershoot lt 0
+    let undershoot = 0
+  end
+  echo "case $case: peak $&peak V, overshoot $&overshoot %, recovery $&recover us, undershoot $&undershoot %"
 
   * case figures, only with a live circuit at the final point
   if $case_live
     echo "{$case}_overshoot_pct = $&overshoot"
     echo "{$case}_recover_us = $&recover"
+    echo "{$case}_undershoot_pct = $&undershoot"
   else
     echo "{$case}_overshoot_pct = nan"
     echo "{$case}_recover_us = nan"
+    echo "{$case}_undershoot_pct = nan"
   end
 
   * worst over the cases
@@ -119,15 +130,20 @@ foreach index 1 2 3 4
   if recover gt $recover_worst
     set recover_worst = "$&recover"
   end
+  if undershoot gt $undershoot_worst
+    set undershoot_worst = "$&undershoot"
+  end
 end
 
 * worst figures, only with a live circuit at every final point
 if $live
   echo "overshoot_pct = $overshoot_worst"
   echo "recover_us = $recover_worst"
+  echo "undershoot_pct = $undershoot_worst"
 else
   echo "overshoot_pct = nan"
   echo "recover_us = nan"
+  echo "undershoot_pct = nan"
 end
 .endc
 .end

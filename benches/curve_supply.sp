@@ -68,7 +68,7 @@ let supply_v = v(vdd)
 let out_v = v(out)
 let bias_ua = i(vmonitor)*1e6
 let vcore_v = v(xdut.vcore)
-wrdata curve_supply.txt supply_v out_v bias_ua vcore_v
+set trimmed_plot = "$curplot"
 
 * output at the ends of the supply range and at the trim supply
 meas dc out_1v62 find v(out) at=1.62
@@ -80,6 +80,36 @@ let line = abs(out_1v98 - out_1v62)/0.36*1e3
 * drop-out, the highest supply at which out is more than 1% away from its value at 1.8 V
 let outside = abs(out_v - out_1v8) gt 0.01*out_1v8
 let dropout = vecmax(outside*supply_v)
+
+* the same sweep at both ends of the trim range
+alterparam code=0
+reset
+option temp=27
+op
+dc vdd 0 1.98 0.01
+let out_end = v(out)
+meas dc out_end_1v8 find v(out) at=1.8
+let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
+let dropout_end = vecmax(outside_end*v(vdd))
+set end_plot = "$curplot"
+setplot $trimmed_plot
+let out_code0_v = {$end_plot}.out_end
+let dropout_code0_v = {$end_plot}.dropout_end
+
+alterparam code=63
+reset
+option temp=27
+op
+dc vdd 0 1.98 0.01
+let out_end = v(out)
+meas dc out_end_1v8 find v(out) at=1.8
+let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
+let dropout_end = vecmax(outside_end*v(vdd))
+set end_plot = "$curplot"
+setplot $trimmed_plot
+let out_code63_v = {$end_plot}.out_end
+let dropout_code63_v = {$end_plot}.dropout_end
+wrdata curve_supply.txt supply_v out_v bias_ua vcore_v out_code0_v out_code63_v
 
 * live circuit over the supply range
 * Points below 1.62 V are lifted into every window, so that only the supply range is judged.
@@ -99,7 +129,7 @@ let vout_1v98_v = out_1v98
 let line_mv_per_v = line
 let dropout_v = dropout
 let dead = 1 - live
-foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_1v62_v vout_1v8_v vout_1v98_v line_mv_per_v dropout_v
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_1v62_v vout_1v8_v vout_1v98_v line_mv_per_v dropout_v dropout_code0_v dropout_code63_v
   if live
     let value = $name
     echo "$name = $&value"

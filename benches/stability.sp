@@ -69,7 +69,7 @@ foreach trim 0 32 63
       set live = 0
     end
     let nmos = @m.xbuffer.xno.msky130_fd_pr__nfet_01v8[id]*1e6
-    echo "case code $trim load $load: output nmos $&nmos uA, out $&v(out) V"
+    echo "case code $trim load $load: output sink $&nmos uA, out $&v(out) V"
     if $load ne 5u
       if nmos lt $nmos_min
         set nmos_min = "$&nmos"
@@ -102,12 +102,12 @@ end
 
 * figures, only with a live circuit in every case
 let pm_deg = $pm_min
-let nmos_min_ua = $nmos_min
+let sink_min_ua = $nmos_min
 let load_error_pct = $load_error_max
 let ibias_ua = $ib
 let live = $live
 let dead = 1 - live
-foreach name ibias_ua nmos_min_ua pm_deg load_error_pct
+foreach name ibias_ua sink_min_ua pm_deg load_error_pct
   if live
     let value = $name
     echo "$name = $&value"

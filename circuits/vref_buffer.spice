@@ -2,25 +2,33 @@
 
 .subckt vref_buffer vdd vss en pbias inp inn out
 
-* enable inverter
+* enable inverters
+* The second inverter gives the PMOS holds a gate that follows vdd, so that supply ripple does
+* not modulate their leakage into the control's high-impedance nodes.
 XPinvert en_inverted en vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNinvert en_inverted en vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPrestore en_restored en_inverted vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNrestore en_restored en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * holds while en is low
-* Each gate of the output stage gets its own switch, since a gate left without current can
-* float to a level that turns its device on. The output sources are off through pbias.
+* Each gate of the output stage and each bias node of the class-AB control gets its own switch,
+* since a gate left without current can float to a level that turns its device on. The holds on
+* the bias nodes are long, to keep their leakage small at fast_hot.
 XNhold_drive drive en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_sense sense en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_gate gate en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_bias_p bias_p en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_stack_p stack_p en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_bias_n bias_n en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_stack_n stack_n en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_charge charge en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_limit limit en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNhold_out out en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out to a defined level for the monitors it feeds
 
 * input tail
-* six units, 1.5 uA
+* three units, 0.72 uA
 XPT1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * W/L 7.6 for weak inversion gm; 190 um2 for offset
@@ -30,84 +38,174 @@ XPINN mirror inn tail tail sky130_fd_pr__pfet_01v8 L=5 W=38 nf=1 ad=11.02 as=11.
 XPINP drive inp tail tail sky130_fd_pr__pfet_01v8 L=5 W=38 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
 * mirror load
-* The source resistors set the load noise near 4kT/R, well under the pair's. Keep their drop
-* near 0.15 V so the pair stays saturated on a fast hot part with inp near 0.21 V.
+* Each side carries half the tail and the control current. The source resistors set the load
+* noise near 4kT/R, well under the pair's. Keep their drop near 0.15 V so the pair stays
+* saturated on a fast hot part with inp near 0.21 V.
 * lvt at W/L 20 holds the gate near 0.4 V
 XNM1 mirror mirror source1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNM2 drive mirror source2 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 200 kOhm each, 0.15 V at 0.75 uA
-XRS1 source1 vss vss sky130_fd_pr__res_high_po w=0.69 l=420
-XRS2 source2 vss vss sky130_fd_pr__res_high_po w=0.69 l=420
+* 300 kOhm each, 0.14 V at 0.48 uA
+XRS1 source1 vss vss sky130_fd_pr__res_high_po w=0.69 l=630
+XRS2 source2 vss vss sky130_fd_pr__res_high_po w=0.69 l=630
+
+* control current return
+* A copy of the control current enters the mirror, so XNM2 takes the control current back out of
+* drive. The copy's cascode sits on bias_p, which puts its source one XPcontrol drop above bias_p,
+* where XPfeed's drain is. Both feeds then see the same drain voltage and move together with the
+* supply and the bias, which keeps the line sensitivity low.
+XPfeed_copy feed_copy pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XPfeed
+XPcopy_cascode mirror bias_p feed_copy vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12.6 nf=1 ad=3.654 as=3.654 pd=25.78 ps=25.78 $ XPcontrol at ten times its current
+
+* class-AB control
+* The control current enters at gate and splits between the two control devices, which hold the
+* pull-up and XNO in two translinear loops. The pull-up loop is referred to vdd, so supply ripple
+* does not reach the pull-up's gate-source voltage.
+XPfeed gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 0.12 uA
+XPcontrol drive bias_p gate vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ carries a tenth of the control current, so XNO hardly moves with load
+XNcontrol control_cascode bias_n drive vss sky130_fd_pr__nfet_01v8_lvt L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ six times XNstack2 for XNO near 1.35 uA
+* Cascodes XNcontrol on its own gate line, at ten times its width for about 0.1 V of drain
+* voltage. Without it the drain conductance of XNcontrol, seen at gate with the control's gain of
+* about twelve, loads drive and costs first-stage gain and line sensitivity.
+XNcontrol_cascode gate bias_n control_cascode vss sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* control bias, n side
+XPfeed_n bias_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of a unit
+XNstack2 bias_n bias_n stack_n vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XNcontrol's kind and length
+XNstack1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XNO's kind and length, carries both feeds
+* about 13 pF, filters the stack's noise
+* Noise on bias_n moves gate by the control's gain and lands at out unfiltered above the loop's
+* crossing.
+XCbias_n1 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n2 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n3 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n4 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n5 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n6 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbias_n7 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* bias_n charger
+* XPfeed_n alone would take about 0.4 ms to charge the filter after en rises or the supply
+* returns, and drive follows bias_n, so the first stage would spend its current on the Miller
+* capacitor and out would sit a few percent off for that long. XNcharge charges bias_n at once
+* while it lies more than about 70 mV below its level. Once bias_n is there, XNdetect passes
+* XPdetect's current into stack_n and holds charge below bias_n, which turns XNcharge off.
+XPdetect charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 20 nA
+XNdetect charge bias_n stack_n vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XNstack2, sinks three times XPdetect at bias_n's level
+XNcharge vdd charge bias_n vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so it lifts bias_n close to its level at slow_cold
+
+* control bias, p side
+XNsink_p bias_p stack_n vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 34 nA, two thirds of XNstack1
+XPstack1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XPO's kind and length
+XPstack2 bias_p bias_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XPcontrol's kind and length
 
 * output stage
-* drive near 0.57 V at 3 uA
-XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 24 units, 6 uA
-* Feeds the ladder, the core follower on rail and 1 uA of load, and leaves the
-* NMOS over 1 uA at slow_cold, code 63.
-XPO1 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO2 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO3 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO4 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO5 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO6 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO7 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO8 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO9 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO10 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO11 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO12 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO13 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO14 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO15 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO16 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO17 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO18 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO19 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO20 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO21 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO22 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO23 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPO24 out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Idles near 3.4 uA, the ladder, the core follower on rail and XNO's 1.35 uA. L = 2 halves the
+* drain conductance against L = 1, so gate moves less with the supply.
+XPO out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1.35 uA at tt and 1.1 uA at slow_cold with 1 uA of load
+XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.65 nf=1 ad=1.929 as=1.929 pd=13.88 ps=13.88
 
-* drive clamp
-* Holds drive where the output NMOS still carries about twelve times the sense current whenever
-* the loop pulls it toward cut-off. Without it the Miller capacitor winds up while out climbs
-* back from a brown-out with the NMOS off, and out overshoots. The clamp is off at every code and
-* load, since the sense device then carries at least six times the sense current and holds sense
-* within 10 mV of vss.
-XPsense sense pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about a tenth of a bias unit, 26 nA at tt
-XNsense sense drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XNO's length at a twelfth of its width
-XNclamp vdd sense drive vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, still sources the whole 1.5 uA tail into drive
+* pull-up limit
+* Sources current into drive once the pull-up carries more than about 17 uA at tt (12 uA at
+* slow_cold), which keeps the control out of saturation while out climbs back from a brown-out.
+* Without it the first stage pulls drive low, gate collapses onto drive, and the Miller capacitor
+* winds up while the pull-up charges out with the loop open. The limit is off at every code with
+* up to 5 uA of load.
+XPsense limit gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a 140th of XPO
+XNlimit limit stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XNstack1
+XNgate_limit vdd limit gate vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts gate when the supply returns faster than pbias
+XNclamp vdd limit drive vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, still sources the whole tail into drive
 
 * compensation
-* zero 4x above crossing
+* zero 8x above crossing
 XRZ drive zero vss sky130_fd_pr__res_high_po w=0.35 l=60
-* 21 pF, crossing near 30 kHz
-XCC1 zero out sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCC2 zero out sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+* 28 pF in 30 um squares
+* The loop's bandwidth sits below what stability needs, which cuts the control's noise at out.
+XCC1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC4 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC5 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC6 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC7 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC8 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC9 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC10 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC11 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC12 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC13 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC14 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC15 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vcore filter
-* 76 pF at low corner
-XCF1 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF2 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF3 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF4 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF5 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF6 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF7 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
-XCF8 inp vss sky130_fd_pr__cap_mim_m3_1 w=73 l=73
+* 85 pF in 30 um squares, 75 pF at the low corner
+XCF1 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF3 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF4 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF5 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF6 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF7 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF8 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF9 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF10 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF11 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF12 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF13 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF14 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF15 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF16 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF17 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF18 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF19 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF20 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF21 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF22 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF23 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF24 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF25 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF26 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF27 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF28 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF29 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF30 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF31 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF32 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF33 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF34 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF35 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF36 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF37 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF38 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF39 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF40 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF41 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF42 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF43 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF44 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF45 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF46 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF47 inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
 Cwire_tail tail vss 5f
 Cwire_mirror mirror vss 3f
 Cwire_drive drive vss 5f
+Cwire_gate gate vss 5f
 Cwire_source1 source1 vss 2f
 Cwire_source2 source2 vss 2f
+Cwire_feed_copy feed_copy vss 2f
+Cwire_control_cascode control_cascode vss 2f
 Cwire_zero zero vss 2f
-Cwire_sense sense vss 2f
+Cwire_bias_p bias_p vss 2f
+Cwire_bias_n bias_n vss 2f
+Cwire_stack_p stack_p vss 1f
+Cwire_stack_n stack_n vss 1f
+Cwire_limit limit vss 2f
+Cwire_charge charge vss 2f
 Cwire_inn inn vss 3f
 Cwire_out out vss 10f
 Cwire_en_inverted en_inverted vss 2f
+Cwire_en_restored en_restored vss 2f
 
 .ends vref_buffer

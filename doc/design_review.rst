@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added one case
-on the start-up bench. The first landing was then reviewed as built, which added findings 11 to 21. Each finding is listed below with the fix that the design took and the test or run in this
+on the start-up bench. The first landing was then reviewed as built, which added findings 11 to 21, and the third landing and the plan's
+section on work beyond the specification added findings 22 to 29. Each finding is listed below with the fix that the design took and the test or run in this
 project that covers it. Rows named there are the specification's rows in signoff/vref.limits.toml, judged by
 ``signoff run signoff/vref.toml``.
 
@@ -161,3 +162,56 @@ project that covers it. Rows named there are the specification's rows in signoff
      - moderate
      - The deep n-well is tied to rail in the layout.
      - LVS of the drawn core, and doc/vref_core_layout.md states the tie.
+   * - 22
+     - A supply dip to 0.9 V for 50 us overshot out by 4.07% at slow_cold and then undershot by 19%, and the
+       brown-out bench ran only dips to 0, 0.3 and 0.5 V and read the overshoot from the return on.
+     - serious
+     - The brownout bench adds dips to 0.9 and 1.2 V, takes the overshoot over the whole event, and prints the
+       largest undershoot after the supply is back (undershoot_pct). The class-AB output stage has no units that
+       drive out regardless of the loop, and a limit on its pull-up's current keeps its control out of saturation.
+     - brownout_overshoot and brownout_recovery at every corner, with the new dips.
+   * - 23
+     - Documents carried figures of earlier runs, and the supply curve's 1% point came from code 32 only.
+     - moderate
+     - Each figure in the documents names the run that made it. The supply curve runs at codes 0, 32 and 63.
+     - Read at the next review.
+   * - 24
+     - Headroom was checked only on the nominal part, and nothing printed the least VDS of the nsum sink or of the
+       ptop cascodes over mismatch samples.
+     - moderate
+     - The trim bench prints, for each sample, the least VDS of the nsum sink and of the ptop cascodes over its
+       temperature and supply box, in thermal voltages at the temperature where each is least.
+     - nsum_sink_headroom and ptop_cascode_headroom, at least 4 UT, 30 samples at tt, slow_cold and fast_hot.
+   * - 25
+     - A nanopower variant sharing vref_startup would keep its injector on, since the pull-up at rest carries more
+       than a nano bias unit.
+     - serious
+     - Not built yet. The variant is to get its own start-up whose discharge sinks at least five times its pull-up.
+     - Not built yet, listed in signoff/pending.
+   * - 26
+     - A class-AB pull-up driven by a level shift from drive would conduct with en low and see the supply ripple
+       across its gate and source.
+     - serious
+     - The pull-up is held by a translinear loop through two diodes at vdd, and every gate and control node of
+       the stage has its own hold switch. psrr and the en-low current were run on each candidate at tt before the
+       choice (doc/design_notes.md).
+     - psrr, psrr_1k, line_sensitivity, standby_current_tt and standby_current at every corner, and the planted
+       fault startup_chain_not_opened on the en-low current.
+   * - 27
+     - output_nmos_current must apply to the device that sinks out's current, and the budget must carry the
+       class-AB control.
+     - moderate
+     - The row reads the sink XNO, figure sink_min_ua (renamed from the class-A stage's figure). The supply row
+       is 6.5 uA at tt.
+     - output_nmos_current at every corner and supply_current_class_ab at tt.
+   * - 28
+     - The transient trim searches had no CPU budget.
+     - moderate
+     - Not built yet, since the trim search is not built.
+     - Not built yet, listed in signoff/pending.
+   * - 29
+     - The plan's figures for 1.41 um ladder segments were wrong, a sixteenth of the poly and about 1.8 mV of
+       ladder error at 3 sigma.
+     - minor
+     - The ladder is generated at 1.41 um (scripts/gen_trim.tcl takes the width) with R_total near 0.5 MOhm.
+     - trimmed_high and trimmed_low with 30 samples at every corner (doc/ladder_width.md).

@@ -29,8 +29,8 @@ BENCHES = {
     "curve_supply": {
         "options": ["--at", "temp=27"],
         "figures": ["ibias_ua", "trim_code", "trim_temp_c", "trim_vdd_v", "vout_1v62_v", "vout_1v8_v",
-                    "vout_1v98_v", "line_mv_per_v", "dropout_v"],
-        "columns": ["supply_v", "out_v", "bias_ua"],
+                    "vout_1v98_v", "line_mv_per_v", "dropout_v", "dropout_code0_v", "dropout_code63_v"],
+        "columns": ["supply_v", "out_v", "bias_ua", "out_code0_v", "out_code63_v"],
         "rows": 199,
     },
     "curve_noise": {
@@ -318,15 +318,18 @@ def plot_supply(pyplot, runs, text, path):
     for corner, run in runs.items():
         curve = run["curve"]
         figures = run["figures"]
+        where = corner_label(corner, run['conditions'], ['passives'])
         axis.plot(curve["supply_v"], curve["out_v"], color=COLOURS[corner],
-                  label=(f"{corner_label(corner, run['conditions'], ['passives'])}, "
-                         f"code {int(figures['trim_code'])}, within 1% above {figures['dropout_v']:.2f} V"))
+                  label=f"{where}, code {int(figures['trim_code'])}, within 1% above {figures['dropout_v']:.2f} V")
+        for code, style in ((0, "--"), (63, ":")):
+            axis.plot(curve["supply_v"], curve[f"out_code{code}_v"], color=COLOURS[corner], linestyle=style,
+                      label=f"{where}, code {code}, within 1% above {figures[f'dropout_code{code}_v']:.2f} V")
     axis.set_xlabel("Supply (V)")
     axis.set_ylabel("out (V)")
     axis.set_xlim(0, 1.98)
     axis.set_ylim(bottom=0)
-    axis.set_title("Output against supply at 27 C, trimmed code", fontsize=10)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title("Output against supply at 27 C, trimmed code and both ends of the range", fontsize=10)
+    axis.legend(fontsize=6, loc="lower right")
     save(pyplot, figure, text, path)
 
 

@@ -35,18 +35,46 @@ for the buffer input (vcore + VSG + VSD,sat of the tail, at most 1.57 V at slow_
 tail sits at 1.37 V there. The price is a higher supply at which the first stage starts to work, which shows in a
 brown-out to 0.9 V (design failures).
 
-## Output source
+## Output stage
 
-The architecture sizes the output source at about 4.9 uA at tt. With the core follower on rail the source also
-feeds the follower, and it has 24 bias units (about 5.7 uA at tt), which leave the output NMOS 1.29 uA at
-slow_cold, code 63 and 1 uA of load (stability bench, output_nmos_current).
+The output stage is class-AB. A pfet_01v8_lvt pull-up (XPO) and an nfet_01v8 sink (XNO) are both driven, and a
+floating control between their gates (XPcontrol and XNcontrol, fed 0.12 uA by XPfeed) holds them in two
+translinear loops. The pull-up's loop runs through two diodes at vdd (XPstack1 and XPstack2 on bias_p), so its
+gate follows vdd and supply ripple does not reach its gate-source voltage. The sink's loop runs through two
+diodes at vss on bias_n, which a 13 pF filter cleans and a detector charges at once after en rises. A copy of the
+control current enters the mirror, so the first stage sees no offset from it. With no load the pull-up carries
+3.46 uA and XNO 1.35 uA at tt (an operating point of the whole circuit at tt, 1.8 V, 27 C and code 32, run by
+hand on the netlist that the stability bench simulates). A DC load is taken by the pull-up, and XNO keeps its
+current within a few percent.
+
+The plan's other form, a driven pull-up with a fixed sink, was tried three times before the floating control.
+Each candidate ran the psrr and enable benches at tt (`signoff sim signoff/vref.toml psrr --corner tt` and the
+same for enable), and the iq bench for its supply current. Only the chosen netlist was committed. A1 and A2 were
+dropped before the enable bench existed for them, so their en-low current was not measured.
+
+| Candidate | Form | Supply current, uA | psrr_1k, dB | Rejection at 10 kHz, dB | en low, nA | Row missed |
+|---|---|---|---|---|---|---|
+| A1 | mirror load at B = 0.5, Miller capacitor onto the pull-up gate | 6.45 | 28.3 | 9.0 | not measured | psrr_1k, psrr, noise (89.8 uVrms) |
+| A2 | pull-up mirrored from a diode at vdd, Miller capacitor into the diode | 6.29 | 68.9 | 54.4 | not measured | noise (102.4 uVrms) |
+| A3 | fixed sink and fixed pull-up with a load-sensing boost | 6.43 | 75.3 | 51.5 | 0.21 | brown-out to 0.9 V (9.2%), or 5 uA of load at slow_cold (8.5%) |
+| B | floating class-AB control, chosen | 6.45 | 77.9 | 58.1 | 0.15 | none |
+
+The failures of A1 to A3 are in the design failures. The output_nmos_current row now reads XNO as the sink
+(figure stability.sink_min_ua), which keeps 1.11 uA at slow_cold, code 63 and 1 uA of load. The plan asked for
+1.33 uA at tt, and XNO has 1.35 uA.
+
+The drive clamp of the class-A stage became a pull-up limit. A sense device (XPsense) at about a 140th of XPO
+compares the pull-up's current with twice the sink stack's current. Above about 17 uA at tt, which a DC load of
+about 13 uA reaches (a load sweep by hand on the same operating-point netlist), it sources current into drive and
+lifts gate, so the control cannot saturate and the Miller capacitor cannot wind up while out climbs
+back from a brown-out. The limit is off at every code with up to 5 uA of load.
 
 ## Supply current
 
-The iq bench (`signoff sim signoff/vref.toml iq --corner tt`) gives 9.12 uA at tt against the 10 uA limit and the 8.75 uA budget. The buffer's first stage runs at
-1.5 uA instead of 1.0 uA, because at 1.0 uA its input pair and mirror load alone gave over 150 uVrms of output noise
-(design failures, output noise). The core's follower current, which the core's 2.2 uA line carried, now comes
-through the output source. The cascode reference and the drive clamp add about 0.06 and 0.03 uA.
+The class-AB stage brings the iq bench to 6.45 uA at tt (`signoff sim signoff/vref.toml iq --corner tt`), against
+the project's 6.5 uA row and the plan's 6.48 uA budget. The first stage runs at three bias units (0.72 uA). The
+control takes 0.33 uA (both feeds at 0.12 uA, bias_n at 32 nA, bias_p at 34 nA and the detector at 20 nA) and the
+pull-up limit 24 nA. The rest is as the plan budgets it.
 
 ## Noise budget
 

@@ -90,15 +90,15 @@ operating-point decks at codes 0, 32 and 63 the sense node stays within 10 mV of
 operation, and it adds about 26 nA of supply current at tt. The same brown-out runs on commit 0aa30f6 give an
 overshoot of 0% at tt, below 0.0001% at slow_cold and 0.10% at fast_hot, and a recovery of 115, 141 and 92 us.
 
-A dip to 0.9 V, which the bench does not run, still gives 4.1% at slow_cold in a standalone deck, from another
-cause. During such a dip the buffer's first stage lacks headroom and out stays near 0.72 V while vcore sags to
-0.15 V, and on the return pbias lags the supply, so that the output units push out up before the loop recovers.
-This case is not cured, and it is listed in signoff/pending. A copy of the brownout bench with dips to 0.7, 0.9,
-1.1 and 1.3 V, run by `signoff sim` on the extracted core, gave 4.06% at slow_cold for the 0.9 V dip and at most
-0.85% for every other case and corner. Its waveforms show the tail node within 13 mV of the supply while the supply
-climbs through 1.25 V, so the pfet_01v8 input pair, which needs about vcore + 1.1 V at slow_cold, leaves the
-output stage without control. A trial 2 pF bypass from pbias to vdd, which makes the output units follow the
-returning supply, only lowered the figure to 3.03%, and it is not in the design.
+A dip to 0.9 V, which the bench did not run then, still gave 4.06% at slow_cold in a copy of the brownout bench
+with dips to 0.7, 0.9, 1.1 and 1.3 V, run by `signoff sim` on the extracted core, and at most 0.85% for every
+other case and corner. During such a dip the first stage lacks headroom (the pfet_01v8 input pair needs about
+vcore + 1.1 V at slow_cold) and vcore sags to 0.15 V, and on the return pbias lags the supply, so the 24 output
+units push out up before the loop recovers. A trial 2 pF bypass from pbias to vdd only lowered the figure to
+3.03%. The brownout bench now runs dips to 0.9 and 1.2 V and takes the overshoot over the whole event. The
+class-AB stage has no units that drive out regardless of the loop, and its overshoot on the 0.9 V dip is 0.15% at
+tt, 0.87% at slow_cold and 0.29% at fast_hot (`signoff sim signoff/vref.toml brownout`, each corner, before the
+Miller and filter capacitors were redrawn in 30 um squares).
 
 ## Start-up pull-up current once the bias runs
 
@@ -126,3 +126,33 @@ model bench run) against 3.8 mV from 30 transistor samples. The core's feeds (pf
 in moderate inversion, where the model core run's replica of one feed unit gives a gm/Id of 8.7 /V against about
 28 /V in weak inversion. The core run now measures gm/Id on a replica of each device kind at its branch current,
 and the buffer run on the buffer's own input devices, and the model gives 3.87 mV.
+
+## Class-AB output stage, first three forms
+
+The output stage was to fall below 6.5 uA with a pull-up driven through a path referred to vdd. Three forms with a
+driven pull-up and a fixed sink each missed a row before the floating control was chosen. Each ran the benches
+named below by `signoff sim` at tt unless another corner is given, and none of their netlists was committed.
+
+A1 drove the pull-up's gate from a mirror load at a current ratio of 0.5, with the Miller capacitor from out to
+that gate. It drew 6.45 uA, but gave 28.3 dB at 1 kHz and 9.0 dB at 10 kHz, and 89.8 uVrms of noise. The Miller
+capacitor ties the pull-up's gate to out above a few hertz, so the supply ripple across the pull-up's gate and
+source is rejected only by the loop gain.
+
+A2 mirrored the pull-up from a diode at vdd, driven from the first stage through a non-inverting device, with the
+Miller capacitor into the diode. It drew 6.29 uA and gave 68.9 dB and 54.4 dB, but 102.4 uVrms of noise. The
+mirror's unequal loads turned the tail's common-mode noise into differential noise, and the loop gain flattened
+above 60 kHz.
+
+A3 kept the class-A sink and first stage with a smaller fixed pull-up, and added a boost that sensed the sink's
+shortfall with a replica and mirrored it, sixteen times, into extra pull-up devices that take their current through
+a diode at vdd. It drew 6.43 uA and met psrr_1k (75.3 dB), the rejection at 10 kHz (51.5 dB), the phase margin at
+every corner (at least 85.8 degrees) and the noise rows (63.5 and 69.5 uVrms at tt and slow_cold with 41 pF of
+Miller capacitance), and drew 0.21 nA with en low. The 0.9 V supply dip overshot by 9.2% at tt, 9.8% at slow_cold
+and 8.7% at fast_hot, because the boost saw the sink's shortfall while the first stage had no headroom and fired
+its whole current into out. A resistor in the boost's source capped it. In a copy of the bench's 0.9 V case run by hand at tt, 19 kOhm
+gave 5.8% and 38 kOhm 3.7%, against 9.2% at 4.8 kOhm. At 38 kOhm the boost could not carry 5 uA of load at slow_cold, where out moved 8.46% (stability
+bench, code 63). In the same copy, a larger capacitor on the shortfall node gave 10.7%, and fewer fixed units 8.1%.
+
+The fix is the floating class-AB control (design notes, output stage). Its pull-up is held by a translinear loop
+through diodes at vdd, so it carries load current at once without a boost, and a limit on its current keeps the
+control out of saturation during a brown-out.
