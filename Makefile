@@ -1,6 +1,7 @@
 # rodvth threshold-difference reference
 
 TRIM_GAIN := 3.30
+TRIM_WIDTH := 1.41
 TCLSH := tclsh
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -18,7 +19,7 @@ sim:
 
 # regenerate the ladder from its script
 trim:
-	$(TCLSH) scripts/gen_trim.tcl $(TRIM_GAIN) > circuits/vref_trim.spice
+	$(TCLSH) scripts/gen_trim.tcl $(TRIM_GAIN) $(TRIM_WIDTH) > circuits/vref_trim.spice
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
@@ -64,7 +65,7 @@ plots: model
 		$(foreach corner,$(MODEL_CORNERS),--noise-model $(corner)=build/model/noise_$(corner).txt)
 
 test: layout
-	$(TCLSH) tests/run.tcl $(TRIM_GAIN)
+	$(TCLSH) tests/run.tcl $(TRIM_GAIN) $(TRIM_WIDTH)
 
 clean:
 	rm -rf build spec

@@ -71,14 +71,42 @@ set trim_vdd = "$&trim_vdd_v"
 set trimmed = "$&vout_trimmed_v"
 
 * sweep temperature and supply at the trimmed code
+* Headroom is read in thermal voltages at each point, and the least reading is kept with its temperature.
 set vmax = 0
 set vmin = 10
+set sink_least = 1e3
+set sink_temp = 0
+set cascode_least = 1e3
+set cascode_temp = 0
 foreach supply 1.62 1.8 1.98
   alterparam vdd=$supply
   reset
   foreach t -40 -15 10 27 50 85
     option temp=$t
     op
+
+    * read the nsum sink and ptop cascode headroom
+    * Each reading starts below any limit, so that a net missing from the netlist fails the row
+    * instead of leaving the previous reading in place.
+    let ut = 8.617333e-5*(v(temperature) + 273.15)
+    let sink = -1
+    let sink = v(xdut.xcore.nsum)/ut
+    if sink lt $sink_least
+      set sink_least = "$&sink"
+      let point_temp = v(temperature)
+      set sink_temp = "$&point_temp"
+    end
+    foreach feed feed_pa feed_pb feed_pc feed_pd
+      let cascode = -1
+      let cascode = (v(xdut.xcore.$feed) - v(xdut.xcore.ptop))/ut
+      if cascode lt $cascode_least
+        set cascode_least = "$&cascode"
+        let point_temp = v(temperature)
+        set cascode_temp = "$&point_temp"
+      end
+    end
+
+    * read the output and the live windows
     let vo = v(out)
     let ib = i(vmonitor)*1e6
     let inside = ib ge bias_low and ib le bias_high and vo ge out_low and vo le out_high
@@ -104,9 +132,13 @@ let vout_min_v = $vmin
 let trim_code = $code
 let trim_temp_c = $trim_temp
 let trim_vdd_v = $trim_vdd
+let nsum_sink_vds_ut = $sink_least
+let nsum_sink_temp_c = $sink_temp
+let ptop_cascode_vds_ut = $cascode_least
+let ptop_cascode_temp_c = $cascode_temp
 let live = $live
 let dead = 1 - live
-foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_untrimmed_v vout_trimmed_v vout_max_v vout_min_v
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_untrimmed_v vout_trimmed_v vout_max_v vout_min_v nsum_sink_vds_ut nsum_sink_temp_c ptop_cascode_vds_ut ptop_cascode_temp_c
   if live
     let value = $name
     echo "$name = $&value"

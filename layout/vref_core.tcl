@@ -335,10 +335,19 @@ set yt [expr {$feed_y+[dict get $pf tap]}]
 tap n [expr {$column_x0-4.0}] $yt [expr {$column_xn+4.0}] $yt 0
 
 # join each feed's drain to its cascode's source across the cascode tap
-# The dummy columns tie that tap to vdd through the feed dummies.
-for {set i 0} {$i < $column_count} {incr i} {
-    set x [expr {$column_x0 + $i*$column_pitch}]
-    rect m1 [expr {$x-0.15}] [expr {$cascode_y+[dict get $pc sd]}] [expr {$x+0.15}] [expr {$feed_y-[dict get $pf sd]}]
+# The dummy columns tie that tap to vdd through the feed dummies. Each feed node is labelled
+# with its schematic name, because the four ptop feeds are alike and LVS alone cannot name them
+# for the trim bench's headroom probes.
+set x $column_x0
+foreach {kind source drain gate} $feed_units {
+    set y1 [expr {$cascode_y+[dict get $pc sd]}]
+    set y2 [expr {$feed_y-[dict get $pf sd]}]
+    rect m1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+    if {$drain ne "vdd"} {
+        box values [fmt [expr {$x-0.15}]] [fmt $y1] [fmt [expr {$x+0.15}]] [fmt $y2]
+        label $drain c m1
+    }
+    set x [expr {$x + $column_pitch}]
 }
 bus $y_ptop_p [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
 bus $y_g1_c [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]

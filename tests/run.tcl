@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set gain [lindex $argv 0]
+lassign $argv gain width
 set passed 0
 set failed 0
 
@@ -19,9 +19,9 @@ proc result {label ok} {
 }
 
 # rebuild the generated ladder and compare it with the committed one
-puts "== building the trim ladder from scripts/gen_trim.tcl, gain $gain"
+puts "== building the trim ladder from scripts/gen_trim.tcl, gain $gain, width $width um"
 file mkdir build
-set status [catch {exec tclsh scripts/gen_trim.tcl $gain > build/vref_trim.spice 2>@stderr} output]
+set status [catch {exec tclsh scripts/gen_trim.tcl $gain $width > build/vref_trim.spice 2>@stderr} output]
 set same 0
 if {$status == 0} {
     set committed [open circuits/vref_trim.spice]

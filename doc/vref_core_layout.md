@@ -113,7 +113,9 @@ The sinks have a second strip above their drains because the far end of a 20 um 
 
 ## Ports
 
-All ports are labelled on metal in the top cell vref_core.
+All ports are labelled on metal in the top cell vref_core. The six feed nodes (feed_na, feed_nb and feed_pa to
+feed_pd) carry labels on their metal1 links as well, without ports. The four ptop feeds are alike, so LVS alone
+cannot give them their schematic names, and the trim bench needs those names to read the cascodes' headroom.
 
 | Port | Layer | Place |
 |---|---|---|
