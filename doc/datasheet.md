@@ -1,13 +1,13 @@
 # rodvth datasheet
 
 rodvth is a trimmed 0.8 V voltage reference for the always-on domain of a low-power radio SoC in SKY130
-(sky130A). It draws about 9.1 uA from a 1.62 to 1.98 V supply, works from -40 to 85 C, and drives up to 50 pF
-and 1 uA of DC load. It has no bipolar device. The reference voltage is the sum of two threshold-voltage
+(sky130A). It draws about 6.5 uA from a 1.62 to 1.98 V supply and well under 1 nA when disabled, works from -40 to
+85 C, and drives up to 50 pF and 5 uA of DC load. It has no bipolar device. The reference voltage is the sum of two threshold-voltage
 differences with opposite temperature coefficients: nfet_01v8 against nfet_01v8_lvt, which falls with
 temperature, and pfet_01v8 against pfet_01v8_lvt, which rises. The two pairs are stacked in one core, and a
 divider takes b = 0.2 of the PMOS difference, so that the core's output vcore (about 0.24 V) is flat at 27 C. A
-two-stage Miller amplifier scales vcore by about 3.3 to out through a 64-tap res_high_po ladder, and six static
-trim pins select the tap.
+two-stage Miller amplifier with a class-AB output stage scales vcore by about 3.3 to out through a 64-tap
+res_high_po ladder, and six static trim pins select the tap.
 
 The core is drawn and extracted. The start-up, bias, buffer and trim blocks are schematic transistors with
 estimated wire loads.
@@ -18,10 +18,11 @@ estimated wire loads.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
-| out | output | 0.8 V after trim, up to 50 pF and 1 uA of DC load to vss |
+| en | input | enable, active high, static CMOS levels |
+| out | output | 0.8 V after trim, up to 50 pF and 5 uA of DC load to vss, pulled to vss while en is low |
 | trim0 to trim5 | input | trim code, trim5 the most significant bit, static CMOS levels |
 
-The trim pins have no pull resistor, because a pull device would draw current from the coin cell. You must drive
+The enable and trim pins have no pull resistor, because a pull device would draw current from the coin cell. You must drive
 every pin to vss or vdd, for example from fuses or an always-on register. Code 32 (trim5 high, the others low) is
 the typical code. The output rises with the code.
 
@@ -32,11 +33,28 @@ the typical code. The output rises with the code.
 | Supply, vdd | 1.62 | 1.98 | V |
 | Die temperature | -40 | 85 | C |
 | Load capacitance on out | 2 | 50 | pF |
-| DC load current from out | 0 | 1 | uA |
+| DC load current from out | 0 | 5 | uA |
 | Supply ramp time at power-up, as tested | 10 | | us |
 
 Below about 1.35 V of supply out falls out of regulation (the supply curve below). Every figure in this datasheet
 holds only inside these conditions.
+
+## Enable
+
+With en low every branch of the reference is off and out is held at vss by a switch, so the supply current falls
+to leakage. Every gate of the output stage and every bias node of its control is held by its own switch, and the
+start-up's pull-up chain is opened. When en rises the bias starts from its zero-current state, as at power-up, and out
+settles as the table gives. You can raise en before the supply has settled, or together with it. en may come
+from a domain that is still ramping, since a high en during the ramp only starts the reference once the supply
+allows.
+
+| Enable figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| Supply current with en low | ENABLE_STANDBY | | | 1 nA at tt, 100 nA at every corner |
+| out with en low | ENABLE_OUT | | | at most 10 mV |
+| out within 1% after en rises | ENABLE_SETTLE | | | at most 500 us |
+| Overshoot after en rises | ENABLE_OVERSHOOT | | | at most 2% |
+| out below 80 mV after en falls, 50 pF and 1 uA | ENABLE_FALL | | | at most 100 us |
 
 ## Performance
 

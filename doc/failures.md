@@ -156,3 +156,19 @@ bench, code 63). In the same copy, a larger capacitor on the shortfall node gave
 The fix is the floating class-AB control (design notes, output stage). Its pull-up is held by a translinear loop
 through diodes at vdd, so it carries load current at once without a boost, and a limit on its current keeps the
 control out of saturation during a brown-out.
+
+## Cascode headroom of the ptop feeds at -40 C
+
+The trim bench now prints, for each sample, the least drain-source voltage of the nsum sink and of the four ptop
+cascodes over its temperature and supply box. `signoff run signoff/vref.toml` on the 1.41 um ladder, before the
+class-AB stage was merged, gave the ptop cascodes 3.18 UT at tt and 1.60 UT at fast_hot (32 mV), least over 30
+samples and always at -40 C, against the project's 4 UT. slow_cold kept 5.72 UT, and the nsum sink at least
+4.66 UT at every corner. An operating point of the nominal part at the fast_hot process and -40 C, run by hand,
+gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
+
+The cascodes' gate comes from a wide pfet_01v8 diode at vdd, and their sources sit one pfet_01v8_lvt gate voltage
+above it. The feeds therefore get the difference of the two gate voltages, which the fast process and the cold
+die widen, and the cascodes get what is left above ptop. The split lies inside the drawn core, so it is not
+changed in this revision. When the core is drawn again, the diode must give the feeds less (a pfet_01v8_lvt
+diode at a lower current density, for example) so that both devices keep at least 4 UT. The row stands in
+signoff/pending with its best figure until then.
