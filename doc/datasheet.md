@@ -104,35 +104,34 @@ point" down are the project's own.
 
 The plots come from `make plots`, which runs the curve benches of design/vref_design.toml and the model at the
 three corners, and draws them with scripts/datasheet_plots.py. Each plot names its command, its netlist and its
-commit in its footer. The figures quoted in this section and in the next come from that run, at commit d49b002
-with the drawn core extracted.
+commit in its footer. The figures quoted in this section and in the next come from that run, at commit 12e7624
+with the drawn core extracted. Its working tree differed from the commit in documents only, so the footers read
+12e7624-dirty.
 
 ![Output against temperature](datasheet_temperature.png)
 
 Each curve is the change of out from its 27 C value. Trimmed at 27 C and 1.8 V, the box coefficient is at most
-13.9 ppm/C, or 1.4 mV over the range, at fast_hot. At tt and fast_hot the residual is a bow with its vertex near
-27 C, so a part trimmed at 27 C stays above its trimmed value over the whole range.
+18.2 ppm/C at fast_hot, 10.3 ppm/C at tt and 6.6 ppm/C at slow_cold.
 
 ![Output against supply](datasheet_supply.png)
 
-The output changes by at most 0.15 mV/V over 1.62 to 1.98 V. It is within 1% of its final value above 1.32 to
-1.36 V of supply.
+At the trimmed code the output changes by at most 0.29 mV/V over 1.62 to 1.98 V (fast_hot). It is within 1% of
+its value at 1.8 V above 1.33 to 1.37 V of supply, and the 1% point is the same at codes 0 and 63 at each corner.
 
 ![Output noise density](datasheet_noise.png)
 
 The solid lines are the transistors' .noise estimate at the trimmed code with 50 pF, and the dashed lines are the
-model at the same code. Flicker noise sets the slope at low frequency. The vcore filter (85.6 pF against the
-core's 0.31 MOhm source impedance) has its pole near 6.3 kHz, and the loop's closed-loop bandwidth is near 26 kHz
-at code 32 (model, tt).
+model at the same code. Flicker noise sets the slope at low frequency. The integrated noise is 65.5 uVrms at tt,
+61.2 uVrms at slow_cold and 68.3 uVrms at fast_hot.
 
 ![Trim transfer](datasheet_trim.png)
 
-One code step moves out by 2.9 to 5.3 mV at tt, and by 2.7 to 5.7 mV over the three corners.
+One code step moves out by 2.9 to 5.3 mV at tt, and by 2.7 to 5.8 mV over the three corners.
 
 ![Start-up](datasheet_startup.png)
 
-From a 10 us supply ramp, out is within 1% of its final value after at most 171 us (slow_cold). The bias copy
-settles within 25 us.
+From a 10 us supply ramp, out is within 1% of its final value after at most 189 us (slow_cold). The bias copy
+settles within 33 us.
 
 ## Trimming in production
 
@@ -151,21 +150,20 @@ is at most half a step, 1.7 to 2.3 mV.
 ## Accuracy budget and spread
 
 The spread figures come from the behavioural model with 500 mismatch samples (seeds 1 to 500) at each corner, from
-`make model` at commit d49b002. The 30-sample transistor figures beside them come from
-`signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --samples 30` with the drawn core extracted,
-run at commit 754c5d7, whose circuits are those of the model figures.
+`make model` in the same run as the plots, at commit 12e7624. The 30-sample transistor figures beside them come
+from the trim bench in the CI run that the performance table names.
 
 | Figure | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| Untrimmed out at code 32, mean | 0.7997 V | 0.7303 V | 0.8682 V | model |
-| Untrimmed out at code 32, sigma | 3.87 mV | 3.76 mV | 4.01 mV | model |
-| Untrimmed out at code 32, sigma | 3.77 mV | 3.64 mV | 3.88 mV | extracted core, 30 samples |
-| Trimmed out, -40 to 85 C, 1.62 to 1.98 V, mean - 3 sigma to mean + 3 sigma | 0.7967 to 0.8043 V | 0.7963 to 0.8041 V | 0.7968 to 0.8046 V | model |
-| The same | 0.7948 to 0.8063 V | 0.7942 to 0.8058 V | 0.7971 to 0.8070 V | extracted core, 30 samples |
-| Trim codes over the samples | 29 to 36 | 47 to 54 | 11 to 18 | model |
+| Untrimmed out at code 32, mean | 0.8004 V | 0.7313 V | 0.8684 V | model |
+| Untrimmed out at code 32, sigma | 4.17 mV | 4.11 mV | 4.26 mV | model |
+| Untrimmed out at code 32, sigma | CI_SIGMA_TT | CI_SIGMA_SC | CI_SIGMA_FH | extracted core, 30 samples |
+| Trimmed out, -40 to 85 C, 1.62 to 1.98 V, mean - 3 sigma to mean + 3 sigma | 0.7966 to 0.8044 V | 0.7962 to 0.8040 V | 0.7968 to 0.8049 V | model |
+| The same | CI_TRIM_TT | CI_TRIM_SC | CI_TRIM_FH | extracted core, 30 samples |
+| Trim codes over the samples | 28 to 36 | 46 to 54 | 11 to 18 | model |
 
-The process corners move out at code 32 by -8.7% (slow_cold) and +8.6% (fast_hot). With 3 sigma of mismatch on
-top, slow_cold needs 11.3% of upward trim against the 15.0% available, and fast_hot 9.1% of downward trim against
+The process corners move out at code 32 by -8.6% (slow_cold) and +8.5% (fast_hot). With 3 sigma of mismatch on
+top, slow_cold needs 11.3% of upward trim against the 15.0% available, and fast_hot 9.2% of downward trim against
 14.6%. The model's trimmed spread is narrower than the transistors'. Its mismatch moves out by the same amount at
 every temperature, apart from the 1/T scaling of its current terms, so it leaves out the change of temperature
 coefficient that mismatch makes. Note also that a sigma taken from 30 samples is itself uncertain by about 13%.
@@ -175,9 +173,9 @@ Without mismatch, the trimmed error has three parts (model, at each corner's own
 | Part | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | Trim code | 32 | 50 | 14 |
-| Residual at 27 C and 1.8 V | -0.02 mV | -0.09 mV | -0.83 mV |
-| Temperature, -40 to 85 C | 0 to +0.85 mV | -0.12 to +0.35 mV | 0 to +1.38 mV |
-| Supply, 1.62 to 1.98 V | +-0.02 mV | +-0.01 mV | +-0.03 mV |
+| Residual at 27 C and 1.8 V | +0.72 mV | +0.88 mV | -0.89 mV |
+| Temperature, -40 to 85 C | 0 to +1.03 mV | -0.16 to +0.44 mV | -0.08 to +1.82 mV |
+| Supply, 1.62 to 1.98 V | +-0.01 mV | +-0.01 mV | +-0.01 mV |
 
 The mismatch budget at tt gives each term's shift of out at 27 C, 1.8 V and code 32 when that term alone is at
 +3 sigma (the kit's Pelgrom figures for the stated area):
@@ -186,29 +184,32 @@ The mismatch budget at tt gives each term's shift of out at 27 C, 1.8 V and code
 |---|---|---|
 | Buffer input pair | 2 x pfet_01v8 W38 L5 | -6.10 mV |
 | NMOS pair feed | 2 pfet_01v8_lvt units W2 L8 | +5.41 mV |
-| PMOS pair diode | 2 pfet_01v8_lvt units W4 L5 | -3.49 mV |
+| Buffer mirror load | 2 x nfet_01v8_lvt W40 L2 | -5.08 mV |
+| PMOS pair diode | 2 pfet_01v8_lvt units W4 L5 | -3.50 mV |
 | PMOS pair feed | 4 pfet_01v8_lvt units W2 L8 | -3.37 mV |
 | NMOS pair follower | 14 nfet_01v8_lvt units W2 L10 | -3.31 mV |
-| Buffer mirror load | 2 x nfet_01v8_lvt W40 L2 | -2.85 mV |
 | NMOS pair diode | 5 nfet_01v8 units W2 L10 | -2.13 mV |
+| Ladder, every segment | res_high_po w1.41 | +1.88 mV |
 | nsum sink | 8 nfet_01v8 units W4 L20 | +1.73 mV |
 | b divider, below and above vcore | res_high_po w0.35 l140 | +1.51, -0.75 mV |
 | PMOS pair follower | 4 pfet_01v8 units W4 L5 | +1.33 mV |
-| Buffer load resistors | res_high_po w0.69 l420 | -0.81 mV |
+| Buffer load resistors | res_high_po w0.69 l630 | -0.96 mV |
 | psum sink | 3 nfet_01v8 units W4 L20 | +0.74 mV |
 | Bias block | 1 and 8 nfet_01v8 W2 L8, 2 pfet_01v8_lvt W2 L8 | +0.32, +0.62 mV |
-| Ladder, every segment | res_high_po w5.73 | 0.38 mV |
-| Root sum of squares | | 11.1 mV |
+| Root sum of squares | | 12.0 mV |
+
+The buffer's mirror load carries the class-AB control's current as well as half the tail, so its devices run at
+0.48 uA against the input pair's 0.36 uA, and their threshold mismatch reaches the input with a larger gain than in
+the class-A stage, where the term was 2.85 mV.
+The 1.41 um ladder's contact heads raise its term from 0.38 mV to 1.88 mV (doc/ladder_width.md).
 
 ## Noise
 
-The integrated output noise from 100 Hz to 100 kHz with 50 pF is 66.2 uVrms at tt and 65.1 uVrms at slow_cold
-(extracted core, .noise), inside the specification's 80 uVrms and above its 40 uVrms stretch goal. By block, the
-noise bench's contributors at tt give 38.8 uVrms from the core, 37.2 uVrms from the buffer (most of it from its
-input pair), 27.9 uVrms from the bias block and 26.8 uVrms from the trim ladder (`signoff sim signoff/vref.toml
-noise --corner tt`, extracted core). The model splits the noise by block run instead: at code 32 and tt the
-core run (with its own bias copy) gives 38.4 uVrms, and the buffer run (buffer, ladder and their bias copy)
-53.0 uVrms.
+The integrated output noise from 100 Hz to 100 kHz with 50 pF is CI_NOISE_TT uVrms at tt and CI_NOISE_SC uVrms at
+slow_cold (extracted core, .noise, in the CI run), inside the specification's 80 uVrms and the project's 70 uVrms,
+and above the 40 uVrms stretch goal. By block, the noise bench's contributors at tt give CI_NOISE_SPLIT. The model
+splits the noise by block run instead: at code 32 and tt the core run (with its own bias copy) gives 34.7 uVrms,
+and the buffer run (buffer, ladder and their bias copy) 55.1 uVrms (`make model`, commit 12e7624).
 
 ## Behavioural model
 
@@ -259,6 +260,8 @@ flow.
 
 ## Open items
 
-A supply dip to 0.9 V for 50 us, which lies below the specified supply range and which the brown-out bench does
-not run, makes out overshoot by 4.06% at slow_cold as the supply returns (doc/failures.md). Dips to 0, 0.3 and
-0.5 V and an output short overshoot by at most 0.08%.
+The ptop cascodes of the core have less than 4 thermal voltages of drain-source voltage at -40 C on a typical or
+fast part, 1.60 UT at worst over 30 samples (doc/failures.md). The core meets every row of the specification with
+them, and the row waits for the core to be drawn again. A supply dip below the operating range restarts the
+reference: after a dip to 0.9 V at slow_cold, out falls as far as 76% below its final value once the supply is
+back, and it is within 1% again after the brown-out bench's recovery time.

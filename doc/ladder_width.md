@@ -90,17 +90,17 @@ fast_hot, where the least reading is at -40 C in every sample, so that row fails
 
 ## Other rows
 
-With the 1.41 um ladder, `signoff run signoff/vref.toml -j 2 --out build/signoff/vref_full` meets every other
-gating row and catches all six planted faults. The output noise is 64.7 uVrms at tt, and the model agrees with the
-transistors within 0.16 mV and 0.14 dB. Two rows fail in that run. One is ptop_cascode_headroom, as above. The other
-is standby_output, which signoff leaves unmeasured because 0.083 mV at slow_cold against a 10 mV limit looks to it
-like a missing unit prefix. The enable bench gives the same 0.083 mV with the 5.73 um ladder
-(`signoff sim signoff/vref.toml enable --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/enable_5p73`), so
-that failure does not come from the ladder.
+These runs were made on commit e068f34, whose buffer is still the class-A stage of commit 65032de. With the
+1.41 um ladder, `signoff run signoff/vref.toml -j 2 --out build/signoff/vref_full` met every other gating row and
+caught all six planted faults, with 64.7 uVrms of noise at tt and the model within 0.16 mV and 0.14 dB of the
+transistors. Besides ptop_cascode_headroom, it failed standby_output, which signoff left unmeasured because
+0.083 mV against a 10 mV limit looked to it like a missing unit prefix. The same happened with the 5.73 um ladder,
+and the enable bench now lists that figure as printed in its unit. The class-AB stage was merged afterwards, and
+the README gives the run of the merged design.
 
 ## Runs
 
-Every run used the core drawn by `make layout` and the bench and configuration of this commit. Each `signoff sim`
+Every run used the core drawn by `make layout` and the benches and configuration of commit e068f34. Each `signoff sim`
 run draws the nominal part and 30 samples with signoff's fixed seeds, and writes its figures to spec/table.md and
 spec/values.csv under its output folder.
 
