@@ -172,3 +172,14 @@ die widen, and the cascodes get what is left above ptop. The split lies inside t
 changed in this revision. When the core is drawn again, the diode must give the feeds less (a pfet_01v8_lvt
 diode at a lower current density, for example) so that both devices keep at least 4 UT. The row stands in
 signoff/pending with its best figure until then.
+
+## Planted compensation fault no longer caught
+
+The planted fault on the compensation first left one of the fifteen Miller capacitor units in place. Run on a
+copy with the 5.73 um ladder, it gave a phase margin of 44.6 degrees at tt and 36.7 at fast_hot with 50 pF
+(`signoff sim signoff/vref.toml stability`, each corner), so the phase_margin row caught it. In the CI run on a
+clean clone of commit 0c55a9f, with the 1.41 um ladder, the same patch left at least 57.4 degrees at every corner
+and load, and the fault was not caught. The narrow ladder has about an eighteenth of the poly, so far less
+capacitance at fb, and the loop kept its margin on one unit. The fault now ties the Miller units to vss instead of
+out, a wiring slip that leaves the loop uncompensated, and a copy of that clean clone with the patch applied gave
+-61.3 to -26.1 degrees at all nine points of the stability bench.
