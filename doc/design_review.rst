@@ -169,7 +169,8 @@ project that covers it. Rows named there are the specification's rows in signoff
      - The brownout bench adds dips to 0.9 and 1.2 V, takes the overshoot over the whole event, and prints the
        largest undershoot after the supply is back (undershoot_pct). The class-AB output stage has no units that
        drive out regardless of the loop, and a limit on its pull-up's current keeps its control out of saturation.
-     - brownout_overshoot and brownout_recovery at every corner, with the new dips.
+     - brownout_overshoot and brownout_recovery at every corner, with the new dips. In the CI run on a clean
+       clone of commit 5ba8367: at most 0.93% overshoot and 166 us to within 1%, both at slow_cold.
    * - 23
      - Documents carried figures of earlier runs, and the supply curve's 1% point came from code 32 only.
      - moderate
@@ -182,6 +183,9 @@ project that covers it. Rows named there are the specification's rows in signoff
      - The trim bench prints, for each sample, the least VDS of the nsum sink and of the ptop cascodes over its
        temperature and supply box, in thermal voltages at the temperature where each is least.
      - nsum_sink_headroom and ptop_cascode_headroom, at least 4 UT, 30 samples at tt, slow_cold and fast_hot.
+       In the CI run on a clean clone of commit 5ba8367 the nsum sink kept 4.66 UT and the ptop cascodes had
+       1.60 UT (fast_hot, -40 C), so ptop_cascode_headroom is listed in signoff/pending until the core is drawn
+       again (doc/failures.md).
    * - 25
      - A nanopower variant sharing vref_startup would keep its injector on, since the pull-up at rest carries more
        than a nano bias unit.

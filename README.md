@@ -63,32 +63,47 @@ every failing item stands in signoff/pending, which CI prints.
 
 ## Results
 
-.ci/run on a clean clone of commit 90bbdd7 on 2026-12-25 passed (39 passed, 0 failed). `signoff run
-signoff/vref.toml` ended SIGNOFF PASS, with every row of the specification met at tt, slow_cold and fast_hot and
-all five planted faults caught, and `signoff run signoff/vref_core.toml` ended SIGNOFF PASS (DRC clean, LVS
-matched, layout fault caught). Every row that runs the whole circuit simulates the drawn core as extracted from
-its layout (Magic, capacitance only) and the other four blocks as schematic transistors with estimated wire loads.
-signoff's status column says "on the schematic" because those four blocks stay schematic. doc/datasheet.md holds
-that run's results table, with the source of each figure.
+.ci/run on a clean clone of commit 5ba8367 on 2026-12-25 passed (39 passed, 0 failed). `signoff run
+signoff/vref.toml` ended SIGNOFF OPEN: every row of the specification was met at tt, slow_cold and fast_hot, all
+six planted faults were caught, and the one row that failed, the project's ptop_cascode_headroom, stands in
+signoff/pending. `signoff run signoff/vref_core.toml` ended SIGNOFF PASS (DRC clean, LVS matched, layout fault
+caught). Every row that runs the whole circuit simulates the drawn core as extracted from its layout (Magic,
+capacitance only) and the other four blocks as schematic transistors with estimated wire loads. signoff's status
+column says "on the schematic" because those four blocks stay schematic. doc/datasheet.md holds that run's
+results table.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
-| Supply current, tt | 9.12 uA | at most 10 uA |
-| Box temperature coefficient, code 32 | 16.2 ppm/C | at most 200 ppm/C |
-| Output noise, 100 Hz to 100 kHz, 50 pF | 66.2 uVrms | at most 80 uVrms (40 stretch, missed) |
-| Trimmed output, mean +- 3 sigma of 30 samples | 0.7942 to 0.8070 V | 0.772 to 0.828 V |
-| Supply rejection at 10 kHz, 2 pF | 52.7 dB | at least 30 dB |
-| Phase margin, 2 to 50 pF | 81.5 deg | at least 45 deg |
-| Start-up settling from a 10 us ramp | 171 us | at most 500 us |
-| Model against transistors, out | 0.154 mV | at most 2 mV |
-| Model against transistors, integrated noise | 0.147 dB | at most 2 dB |
+| Supply current, tt | 6.45 uA | at most 10 uA (project: 6.5 uA) |
+| Supply current with en low | 0.15 nA at tt, 11.3 nA at fast_hot | project: 1 nA at tt, 100 nA at every corner |
+| Box temperature coefficient, code 32 | 14.3 ppm/C | at most 200 ppm/C |
+| Output noise, 100 Hz to 100 kHz, 50 pF | 65.5 uVrms | at most 80 uVrms (project: 70; 40 stretch, missed) |
+| Trimmed output, mean +- 3 sigma of 30 samples | 0.7957 to 0.8063 V | 0.772 to 0.828 V |
+| Supply rejection at 10 kHz, 2 pF | 50.0 dB | at least 30 dB |
+| Supply rejection at 1 kHz, 2 pF | 64.0 dB | project: at least 55 dB |
+| Phase margin, 2 to 50 pF | 93.8 deg | at least 45 deg |
+| Start-up settling from a 10 us ramp | 189 us | at most 500 us |
+| Settling after en rises | 230 us | project: at most 500 us |
+| Output change with 5 uA of DC load | 0.058% | project: at most 1% |
+| Overshoot over a brown-out, dips to 0 to 1.2 V | 0.93% | project: at most 2% |
+| ptop cascodes' headroom, -40 C, 30 samples | 1.60 UT | project: at least 4 UT, missed |
+| Model against transistors, out | 0.140 mV | at most 2 mV |
+| Model against transistors, integrated noise | 0.069 dB | at most 2 dB |
+
+The class-AB output stage took the supply current at tt from 9.12 uA (class-A stage, CI run on a clean clone of
+commit 90bbdd7) to 6.45 uA. The trim ladder's segments went from 5.73 um to 1.41 um. On the class-A stage that
+moved the trimmed rows by at most 1.2 mV (doc/ladder_width.md, 30 samples at each corner): mean + 3 sigma went
+from 0.8052 to 0.8064 V at tt, 0.8060 to 0.8067 V at slow_cold and 0.8072 to 0.8063 V at fast_hot, and mean -
+3 sigma from 0.7954 to 0.7956 V, 0.7948 to 0.7954 V and 0.7962 to 0.7972 V. With the class-AB stage as well, the
+CI run gave mean + 3 sigma of 0.8060, 0.8063 and 0.8052 V and mean - 3 sigma of 0.7971, 0.7957 and 0.7963 V at
+tt, slow_cold and fast_hot, more than 21 mV inside the limits.
 
 ## Open items
 
 signoff/pending holds no row of the specification. It lists one project row that is not met, the headroom of
-the core's ptop cascodes at -40 C on a fast part (doc/failures.md), which waits for the core to be drawn again,
-and two items of later work that are not built: the nanopower variant's own start-up and the CPU budget of the
-transient trim search.
+the core's ptop cascodes at -40 C on a typical or fast part (doc/failures.md), which waits for the core to be
+drawn again, and two items of later work that are not built: the nanopower variant's own start-up and the CPU
+budget of the transient trim search.
 
 ## Documents
 

@@ -1,7 +1,7 @@
 # rodvth datasheet
 
 rodvth is a trimmed 0.8 V voltage reference for the always-on domain of a low-power radio SoC in SKY130
-(sky130A). It draws about 6.5 uA from a 1.62 to 1.98 V supply and well under 1 nA when disabled, works from -40 to
+(sky130A). It draws about 6.5 uA from a 1.62 to 1.98 V supply and 0.15 nA at tt when disabled, works from -40 to
 85 C, and drives up to 50 pF and 5 uA of DC load. It has no bipolar device. The reference voltage is the sum of two threshold-voltage
 differences with opposite temperature coefficients: nfet_01v8 against nfet_01v8_lvt, which falls with
 temperature, and pfet_01v8 against pfet_01v8_lvt, which rises. The two pairs are stacked in one core, and a
@@ -44,61 +44,75 @@ holds only inside these conditions.
 With en low every branch of the reference is off and out is held at vss by a switch, so the supply current falls
 to leakage. Every gate of the output stage and every bias node of its control is held by its own switch, and the
 start-up's pull-up chain is opened. When en rises the bias starts from its zero-current state, as at power-up, and out
-settles as the table gives. You can raise en before the supply has settled, or together with it. en may come
+settles as the table gives. The figures come from the enable bench in the CI run that the performance table names,
+each the worst over the bench's cases (en raised with the supply up, during the supply ramp, at 1.62 V and after a
+10 us low pulse). You can raise en before the supply has settled, or together with it. en may come
 from a domain that is still ramping, since a high en during the ramp only starts the reference once the supply
 allows.
 
 | Enable figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| Supply current with en low | ENABLE_STANDBY | | | 1 nA at tt, 100 nA at every corner |
-| out with en low | ENABLE_OUT | | | at most 10 mV |
-| out within 1% after en rises | ENABLE_SETTLE | | | at most 500 us |
-| Overshoot after en rises | ENABLE_OVERSHOOT | | | at most 2% |
-| out below 80 mV after en falls, 50 pF and 1 uA | ENABLE_FALL | | | at most 100 us |
+| Supply current with en low | 0.15 nA | 0.07 nA | 11.3 nA | 1 nA at tt, 100 nA at every corner |
+| out with en low | 0.06 mV | 0.09 mV | 0.06 mV | at most 10 mV |
+| out within 1% after en rises | 149 us | 230 us | 120 us | at most 500 us |
+| Overshoot after en rises | 0% | 1.15% | below 0.001% | at most 2% |
+| out below 80 mV after en falls, 50 pF and 1 uA | 0.59 us | 0.82 us | 0.35 us | at most 100 us |
 
 ## Performance
 
-The table is build/signoff/vref/spec/table.md from the run of `.ci/run` on a clean clone of commit 90bbdd7 on
-2026-12-25, which ended SIGNOFF PASS with all five planted faults of signoff/vref.toml caught. The Source column says which netlist a
-figure comes from. "Extracted core" is the whole circuit with the drawn core extracted by Magic (capacitance
-only) and the start-up, bias, buffer and trim blocks as schematic transistors with estimated wire loads, which is
-why signoff's own status reads "on the schematic". The two model rows compare the behavioural model below with
-that netlist. Worst is the worst over the typical (tt), slow and cold (slow_cold: ss, -40 C, 1.62 V, high R and
-C) and fast and hot (fast_hot: ff, 85 C, 1.98 V, low R and C) corners, and for the trim rows the mean plus or
-minus 3 sigma of 30 mismatch samples at each corner. The rows from "Die temperature at the trim bench's trim
-point" down are the project's own.
+The table is build/signoff/vref/spec/table.md, as signoff wrote it, from the run of `.ci/run` on a clean clone of
+commit 5ba8367 on 2026-12-25. `signoff run signoff/vref.toml` ended SIGNOFF OPEN there: every row of the
+specification was met, one project row (the ptop cascodes' headroom) was missed and stands in signoff/pending, and
+all six planted faults of signoff/vref.toml were caught. Every figure comes from the whole circuit with the drawn
+core extracted by Magic (capacitance only) and the start-up, bias, buffer and trim blocks as schematic transistors
+with estimated wire loads, which is why signoff's status reads "on the schematic". The two model rows compare the
+behavioural model below with that netlist. Worst is the worst over the typical (tt), slow and cold (slow_cold: ss,
+-40 C, 1.62 V, high R and C) and fast and hot (fast_hot: ff, 85 C, 1.98 V, low R and C) corners, and for the trim
+rows the mean plus or minus 3 sigma of 30 mismatch samples at each corner. The rows from "Die temperature at the
+trim bench's trim point" down are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Verdict | Source |
-|---|---|---|---|---|---|---|---|---|
-| Supply current at 1.8 V and 27 C, load current excluded | at most 10 | 9.1196 | uA | tt | 9.1196 | 9.1196 | met | extracted core |
-| Output at the typical trim code, typical corner | at least 0.772, at most 0.828 | 0.7997 | V | tt | 0.7997 | 0.7997 | met | extracted core |
-| Output at the typical trim code lies within what the trim corrects, 14.6% low to 15.0% high | at least 0.684, at most 0.92 | 0.73038 | V | slow_cold | 0.73038 | 0.86947 | met | extracted core |
-| Box-method temperature coefficient, -40 to 85 C, typical trim code | at most 200 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met | extracted core |
-| Box-method temperature coefficient, stretch goal | at most 100 | 16.208 | ppm/C | fast_hot | 2.1246 | 16.208 | met (stretch) | extracted core |
-| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 80 | 66.169 | uVrms | tt | 65.144 | 66.169 | met | extracted core |
-| Integrated output noise, stretch goal | at most 40 | 66.169 | uVrms | tt | 65.144 | 66.169 | missed (stretch) | extracted core |
-| Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.807 | V | fast_hot, 3sigma of 30 samples | 0.79629 | 0.807 | met | extracted core |
-| Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79417 | V | slow_cold, 3sigma of 30 samples | 0.79417 | 0.80417 | met | extracted core |
-| Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.78872 | V | tt, 3sigma of 30 samples | 0.71976 | 0.88019 | measured (stretch) | extracted core |
-| Supply rejection at 10 kHz, 2 pF load | at least 30 | 52.692 | dB | slow_cold | 52.692 | 60.485 | met | extracted core |
-| Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 81.539 | deg | slow_cold cload=50p | 81.539 | 92.606 | met | extracted core |
-| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 170.6 | us | slow_cold | 111.88 | 170.6 | met | extracted core |
-| Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 24.997 | us | slow_cold | 23.075 | 24.997 | met | extracted core |
-| Largest output difference, model against transistors | at most 2 | 0.15426 | mV | fast_hot | 0.076981 | 0.15426 | met | model against extracted core |
-| Integrated noise difference, model against transistors | at most 2 | 0.14677 | dB | slow_cold | 0.085262 | 0.14677 | met | model against extracted core |
-| Die temperature at the trim bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
-| Supply at the trim bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
-| Die temperature at the noise bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
-| Supply at the noise bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
-| Die temperature at the supply-rejection bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met | extracted core |
-| Supply at the supply-rejection bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met | extracted core |
-| Output change over 1.62 to 1.98 V at 27 C, trimmed code, magnitude | at most 1 | 0.14444 | mV/V | fast_hot | 0.027778 | 0.14444 | met | extracted core |
-| Supply rejection at 1 kHz, 2 pF load | at least 55 | 69.105 | dB | slow_cold | 69.105 | 77.547 | met | extracted core |
-| Least output NMOS current over codes 0, 32 and 63 and 0 or 1 uA of load | at least 1 | 1.2914 | uA | slow_cold | 1.2914 | 3.692 | met | extracted core |
-| Injector gate drive above its threshold once the bias runs, negative when off | at most -200 | -451.97 | mV | fast_hot | -626.05 | -451.97 | met | extracted core |
-| Start-up pull-up current from vdd once the bias runs | at most 50 | 36.098 | nA | fast_hot | 0.8577 | 36.098 | met | extracted core |
-| Largest output overshoot above its final value after a supply dip to 0, 0.3 or 0.5 V for 50 us, or a 50 us output short | at most 2 | 0.081746 | % | fast_hot | 0 | 0.081746 | met | extracted core |
-| Output within 1% of its final value after the end of the same events | at most 500 | 141.1 | us | slow_cold | 91.5 | 141.1 | met | extracted core |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Supply current at 1.8 V and 27 C, load current excluded | at most 10 | 6.4527 | uA | tt | 6.4527 | 6.4527 | met on the schematic |
+| Output at the typical trim code, typical corner | at least 0.772, at most 0.828 | 0.80067 | V | tt | 0.80067 | 0.80067 | met on the schematic |
+| Output at the typical trim code lies within what the trim corrects, 14.6% low to 15.0% high | at least 0.684, at most 0.92 | 0.73137 | V | slow_cold | 0.73137 | 0.86986 | met on the schematic |
+| Box-method temperature coefficient, -40 to 85 C, typical trim code | at most 200 | 14.264 | ppm/C | fast_hot | 6.8799 | 14.264 | met on the schematic |
+| Box-method temperature coefficient, stretch goal | at most 100 | 14.264 | ppm/C | fast_hot | 6.8799 | 14.264 | met on the schematic (stretch) |
+| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 80 | 65.513 | uVrms | tt | 61.209 | 65.513 | met on the schematic |
+| Integrated output noise, stretch goal | at most 40 | 65.513 | uVrms | tt | 61.209 | 65.513 | missed on the schematic (stretch) |
+| Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.80626 | V | slow_cold, 3sigma of 30 samples | 0.79665 | 0.80626 | met on the schematic |
+| Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79571 | V | slow_cold, 3sigma of 30 samples | 0.79571 | 0.80347 | met on the schematic |
+| Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.78722 | V | tt, 3sigma of 30 samples | 0.71848 | 0.88489 | measured on the schematic (stretch) |
+| Supply rejection at 10 kHz, 2 pF load | at least 30 | 50.038 | dB | slow_cold | 50.038 | 58.809 | met on the schematic |
+| Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 93.818 | deg | slow_cold cload=50p | 93.818 | 94.363 | met on the schematic |
+| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 189.47 | us | slow_cold | 132.84 | 189.47 | met on the schematic |
+| Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 33.408 | us | slow_cold | 16.641 | 33.408 | met on the schematic |
+| Largest output difference, model against transistors | at most 2 | 0.13993 | mV | fast_hot | 0.073307 | 0.13993 | met on the schematic |
+| Integrated noise difference, model against transistors | at most 2 | 0.069048 | dB | fast_hot | 0.034377 | 0.069048 | met on the schematic |
+| Die temperature at the trim bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
+| Supply at the trim bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
+| Die temperature at the noise bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
+| Supply at the noise bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
+| Die temperature at the supply-rejection bench's trim point | at least 26.9, at most 27.1 | 27 | C | tt | 27 | 27 | met on the schematic |
+| Supply at the supply-rejection bench's trim point | at least 1.799, at most 1.801 | 1.8 | V | tt | 1.8 | 1.8 | met on the schematic |
+| Least drain-source voltage of the nsum sink over -40 to 85 C and 1.62 to 1.98 V, in thermal voltages at each temperature, every sample | at least 4 | 4.6564 | UT | slow_cold sample 21 | 4.6564 | 5.2939 | met on the schematic |
+| Least drain-source voltage of the four ptop cascodes over -40 to 85 C and 1.62 to 1.98 V, in thermal voltages at each temperature, every sample | at least 4 | 1.6038 | UT | fast_hot sample 11 | 1.6038 | 6.8669 | missed on the schematic |
+| Output change over 1.62 to 1.98 V at 27 C, trimmed code, magnitude | at most 1 | 0.058333 | mV/V | slow_cold | 0.033333 | 0.058333 | met on the schematic |
+| Supply rejection at 1 kHz, 2 pF load | at least 55 | 64.032 | dB | fast_hot | 64.032 | 78.596 | met on the schematic |
+| Least current of the output sink over codes 0, 32 and 63 and 0 or 1 uA of load | at least 1 | 1.1148 | uA | slow_cold | 1.1148 | 1.561 | met on the schematic |
+| Output change from no load to 1 or 5 uA of DC load at the same code, codes 0, 32 and 63, magnitude | at most 1 | 0.057603 | % | fast_hot | 0.019029 | 0.057603 | met on the schematic |
+| Supply current at 1.8 V and 27 C, load current excluded | at most 6.5 | 6.4527 | uA | tt | 6.4527 | 6.4527 | met on the schematic |
+| Integrated output noise, 100 Hz to 100 kHz, 50 pF load | at most 70 | 65.513 | uVrms | tt | 61.209 | 65.513 | met on the schematic |
+| Injector gate drive above its threshold once the bias runs, negative when off | at most -200 | -451.94 | mV | fast_hot | -626.05 | -451.94 | met on the schematic |
+| Start-up pull-up current from vdd once the bias runs | at most 50 | 36.094 | nA | fast_hot | 0.85752 | 36.094 | met on the schematic |
+| Largest output overshoot above its final value over a supply dip to 0, 0.3, 0.5, 0.9 or 1.2 V for 50 us, or a 50 us output short, from the start of the event on | at most 2 | 0.92667 | % | slow_cold | 0.32284 | 0.92667 | met on the schematic |
+| Output within 1% of its final value after the end of the same events | at most 500 | 166.1 | us | slow_cold | 106.1 | 166.1 | met on the schematic |
+| Supply current with en low, averaged over 50 us of a transient after the supply ramp | at most 1 | 0.15279 | nA | tt | 0.15279 | 0.15279 | met on the schematic |
+| Supply current with en low, averaged over 50 us of a transient after the supply ramp | at most 100 | 11.337 | nA | fast_hot | 0.070302 | 11.337 | met on the schematic |
+| Output magnitude with en low, before en first rises and 100 us after it falls | at most 10 | 0.086083 | mV | slow_cold | 0.055829 | 0.086083 | met on the schematic |
+| Output within 1% of its final value after en rises: supply up, during the supply ramp, after a 10 us low pulse, and at 1.62 V | at most 500 | 230.47 | us | slow_cold | 119.53 | 230.47 | met on the schematic |
+| Largest output overshoot above its final value after en rises, over the same cases | at most 2 | 1.1482 | % | slow_cold | 0 | 1.1482 | met on the schematic |
+| Time from en falling to out below 80 mV, with 50 pF and 1 uA of load | at most 100 | 0.81541 | us | slow_cold | 0.34577 | 0.81541 | met on the schematic |
 
 ## Typical curves
 
@@ -157,9 +171,9 @@ from the trim bench in the CI run that the performance table names.
 |---|---|---|---|---|
 | Untrimmed out at code 32, mean | 0.8004 V | 0.7313 V | 0.8684 V | model |
 | Untrimmed out at code 32, sigma | 4.17 mV | 4.11 mV | 4.26 mV | model |
-| Untrimmed out at code 32, sigma | CI_SIGMA_TT | CI_SIGMA_SC | CI_SIGMA_FH | extracted core, 30 samples |
+| Untrimmed out at code 32, sigma | 4.87 mV | 4.73 mV | 4.96 mV | extracted core, 30 samples |
 | Trimmed out, -40 to 85 C, 1.62 to 1.98 V, mean - 3 sigma to mean + 3 sigma | 0.7966 to 0.8044 V | 0.7962 to 0.8040 V | 0.7968 to 0.8049 V | model |
-| The same | CI_TRIM_TT | CI_TRIM_SC | CI_TRIM_FH | extracted core, 30 samples |
+| The same | 0.7971 to 0.8060 V | 0.7957 to 0.8063 V | 0.7963 to 0.8052 V | extracted core, 30 samples |
 | Trim codes over the samples | 28 to 36 | 46 to 54 | 11 to 18 | model |
 
 The process corners move out at code 32 by -8.6% (slow_cold) and +8.5% (fast_hot). With 3 sigma of mismatch on
@@ -205,11 +219,18 @@ The 1.41 um ladder's contact heads raise its term from 0.38 mV to 1.88 mV (doc/l
 
 ## Noise
 
-The integrated output noise from 100 Hz to 100 kHz with 50 pF is CI_NOISE_TT uVrms at tt and CI_NOISE_SC uVrms at
+The integrated output noise from 100 Hz to 100 kHz with 50 pF is 65.5 uVrms at tt and 61.2 uVrms at
 slow_cold (extracted core, .noise, in the CI run), inside the specification's 80 uVrms and the project's 70 uVrms,
-and above the 40 uVrms stretch goal. By block, the noise bench's contributors at tt give CI_NOISE_SPLIT. The model
-splits the noise by block run instead: at code 32 and tt the core run (with its own bias copy) gives 34.7 uVrms,
-and the buffer run (buffer, ladder and their bias copy) 55.1 uVrms (`make model`, commit 12e7624).
+and above the 40 uVrms stretch goal. By block, the noise bench's contributors at tt give 48.0 uVrms from the
+buffer, 35.1 uVrms from the core, 21.3 uVrms from the bias block and 17.5 uVrms from the trim ladder, and the
+largest single device is the class-AB control's XNcontrol (18.8 uVrms), just above each device of the input pair
+(18.4 uVrms). The model splits the noise by block run instead: at code 32 and tt the core run (with its own bias
+copy) gives 34.7 uVrms, and the buffer run (buffer, ladder and their bias copy) 55.1 uVrms (`make model`, commit
+12e7624).
+
+The buffer's loop crosses unity gain at 9.2 to 12.5 kHz at tt, over codes 0, 32 and 63 and loads of 2 to 50 pF,
+and at 7.5 to 16.4 kHz over the three corners, with at least 93.8 degrees of phase margin (stability bench, CI
+run). Above the crossing the output noise follows the open loop.
 
 ## Behavioural model
 
@@ -236,9 +257,9 @@ the buffer in its loop with its input driven at vcore, and then the whole circui
 same temperatures and for .noise. Every block run carries its own bias and start-up and the load that it sees in
 the reference. The bench prints model.vout_error_mv, the largest difference in out between the model and the
 transistors, and model.noise_error_db, the difference in integrated noise. In the CI run they were at most
-0.154 mV (fast_hot) and 0.147 dB (slow_cold) against the specification's 2 mV and 2 dB. With trim pins 4 and 5
-swapped at the top level, a planted fault that no block run sees, the same bench reads 57.5 mV at tt and
-62.5 mV at fast_hot, and at slow_cold out at code 32 leaves its window, so the bench prints no figure.
+0.140 mV and 0.069 dB, both at fast_hot, against the specification's 2 mV and 2 dB. With trim pins 4 and 5
+swapped at the top level, a planted fault that no block run sees, the same bench read 57.8 mV at tt and
+63.1 mV at fast_hot in that run, and at slow_cold out at code 32 left its window, so the bench printed no figure.
 
 The model holds only at no DC load, and at codes other than 32 it scales the buffer and ladder's noise by the
 loop gain alone. Its mismatch terms are first-order. You can run it on any model bench run:
@@ -261,7 +282,10 @@ flow.
 ## Open items
 
 The ptop cascodes of the core have less than 4 thermal voltages of drain-source voltage at -40 C on a typical or
-fast part, 1.60 UT at worst over 30 samples (doc/failures.md). The core meets every row of the specification with
-them, and the row waits for the core to be drawn again. A supply dip below the operating range restarts the
-reference: after a dip to 0.9 V at slow_cold, out falls as far as 76% below its final value once the supply is
-back, and it is within 1% again after the brown-out bench's recovery time.
+fast part: 3.18 UT at tt and 1.60 UT at fast_hot, the least over 30 samples in the CI run (doc/failures.md). The
+core meets every row of the specification with them, and the row waits for the core to be drawn again.
+
+A supply dip below the operating range restarts the reference. After a 50 us dip to 0.9 V, out falls as far as
+77.0% below its final value once the supply is back at slow_cold, 14.6% at tt and 12.4% at fast_hot, and it is
+within 1% again 137 us after that dip at slow_cold, and at most 166 us after any of the brown-out bench's events,
+inside the row's 500 us. Its overshoot over the whole event stays at most 0.93% (brownout bench, CI run).

@@ -71,19 +71,20 @@ back from a brown-out. The limit is off at every code with up to 5 uA of load.
 
 ## Supply current
 
-The class-AB stage brings the iq bench to 6.45 uA at tt (`signoff sim signoff/vref.toml iq --corner tt`), against
+The class-AB stage brings the iq bench to 6.45 uA at tt (CI run on a clean clone of commit 5ba8367), against
 the project's 6.5 uA row and the plan's 6.48 uA budget. The first stage runs at three bias units (0.72 uA). The
 control takes 0.33 uA (both feeds at 0.12 uA, bias_n at 32 nA, bias_p at 34 nA and the detector at 20 nA) and the
 pull-up limit 24 nA. The rest is as the plan budgets it.
 
 ## Noise budget
 
-The noise bench's contributor split (`signoff sim signoff/vref.toml noise`, extracted core) gives, at tt and code
-32, 38.8 uVrms from the core, 37.2 from the buffer, 27.9 from the bias, 26.7 from the ladder and its switches, and
-66.2 in all, against the budget's 64. The two largest devices are the buffer's input pair (21.0 uVrms each). The
-bias line is well over its 10 uVrms, mostly from the bias block's two unit diodes (15.4 uVrms from the
-pfet_01v8_lvt diode and 14.9 from the nfet_01v8 diode). The core is over the 36 uVrms that its two lines add up to,
-and the buffer is just over its 35.
+The noise bench's contributor split in the CI run on a clean clone of commit 5ba8367 (extracted core) gives, at tt
+and code 32, 48.0 uVrms from the buffer, 35.1 from the core, 21.3 from the bias, 17.5 from the ladder and its
+switches, and 65.5 in all, against the budget's 64 and the project's 70. The largest devices are the class-AB
+control's XNcontrol (18.8 uVrms), the input pair (18.4 uVrms each), the n-side control stack's XNstack1 (16.5) and
+the control feed XPfeed (14.3). Noise on the control's bias nodes moves gate and drive together and reaches out
+above the loop's crossing, which is why bias_n has its 13 pF filter and the Miller capacitor is 28 pF, well above
+what stability needs. At slow_cold the total is 61.2 uVrms.
 
 ## Bias branch headroom
 

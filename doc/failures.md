@@ -163,7 +163,8 @@ The trim bench now prints, for each sample, the least drain-source voltage of th
 cascodes over its temperature and supply box. `signoff run signoff/vref.toml` on the 1.41 um ladder, before the
 class-AB stage was merged, gave the ptop cascodes 3.18 UT at tt and 1.60 UT at fast_hot (32 mV), least over 30
 samples and always at -40 C, against the project's 4 UT. slow_cold kept 5.72 UT, and the nsum sink at least
-4.66 UT at every corner. An operating point of the nominal part at the fast_hot process and -40 C, run by hand,
+4.66 UT at every corner. The CI run on a clean clone of commit 5ba8367, with the class-AB stage, gave the same
+figures (1.6038 UT at fast_hot, sample 11). An operating point of the nominal part at the fast_hot process and -40 C, run by hand,
 gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
 
 The cascodes' gate comes from a wide pfet_01v8 diode at vdd, and their sources sit one pfet_01v8_lvt gate voltage
