@@ -283,7 +283,9 @@ flow.
 
 The ptop cascodes of the core have less than 4 thermal voltages of drain-source voltage at -40 C on a typical or
 fast part: 3.18 UT at tt and 1.60 UT at fast_hot, the least over 30 samples in the CI run (doc/failures.md). The
-core meets every row of the specification with them, and the row waits for the core to be drawn again.
+core meets every row of the specification with them, and the row waits for the core to be drawn again. On a copy
+of the schematic core, a pfet_01v8_lvt cascode reference kept the cascodes at 12.3 UT or more over 30 samples at
+fast_hot, at some cost in temperature coefficient.
 
 A supply dip below the operating range restarts the reference. After a 50 us dip to 0.9 V, out falls as far as
 77.0% below its final value once the supply is back at slow_cold, 14.6% at tt and 12.4% at fast_hot, and it is

@@ -164,8 +164,8 @@ cascodes over its temperature and supply box. `signoff run signoff/vref.toml` on
 class-AB stage was merged, gave the ptop cascodes 3.18 UT at tt and 1.60 UT at fast_hot (32 mV), least over 30
 samples and always at -40 C, against the project's 4 UT. slow_cold kept 5.72 UT, and the nsum sink at least
 4.66 UT at every corner. The CI run on a clean clone of commit 5ba8367, with the class-AB stage, gave the same
-figures (1.6038 UT at fast_hot, sample 11). An operating point of the nominal part at the fast_hot process and -40 C, run by hand,
-gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
+figures (1.6038 UT at fast_hot, sample 11). An operating point of the nominal part at the fast_hot process and
+-40 C, run by hand, gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
 
 The cascodes' gate comes from a wide pfet_01v8 diode at vdd, and their sources sit one pfet_01v8_lvt gate voltage
 above it. The feeds therefore get the difference of the two gate voltages, which the fast process and the cold
@@ -173,6 +173,34 @@ die widen, and the cascodes get what is left above ptop. The split lies inside t
 changed in this revision. When the core is drawn again, the diode must give the feeds less (a pfet_01v8_lvt
 diode at a lower current density, for example) so that both devices keep at least 4 UT. The row stands in
 signoff/pending with its best figure until then.
+
+Three cascode references were tried on a copy of the schematic core, outside the committed design, each in place
+of the pfet_01v8 W16 L1 diode. The table gives an operating point of the nominal part at the fast_hot process,
+code 14 and 1.62 V, run by hand on the deck of a `signoff sim signoff/vref.toml trim --corner fast_hot
+--schematic` run with the cells changed:
+
+| Reference | Feed VSD at -40 C | Cascode VSD at -40 C | out at -40 C | Outcome |
+|---|---|---|---|---|
+| pfet_01v8 W16 L1 (the drawn core) | 313 mV | 37 mV | 0.7999 V | the row's miss |
+| pfet_01v8_lvt W32 L1 | 1 mV | 1.06 V | 0.5205 V | feeds cut off, the core dead |
+| pfet_01v8_lvt W1 L4 | 38 mV | 0.56 V | 0.7303 V | feeds in triode, out 9% low |
+| pfet_01v8_lvt W1 L16 | 110 mV | 265 mV | 0.8066 V | both above 4 UT |
+
+The reference carries a quarter of a bias unit and each cascode one unit. The wide lvt diode runs at a 64th of
+the cascodes' current density, so its gate voltage lies below theirs and the feeds get nothing. The W1 L4 diode
+runs at twice their density and leaves the feeds 38 mV. The W1 L16 diode, at eight times their density and of the
+same device type, splits the room between feed and cascode by a density ratio rather than by a threshold
+difference, which the process corner moves.
+
+With the W1 L16 diode, `signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --schematic --samples 0`
+gave the nominal part's ptop cascodes at least 13.5 UT at tt, 13.7 UT at slow_cold and 12.9 UT at fast_hot, and an
+operating point by hand on its slow_cold deck gave the feeds 94 mV (4.7 UT) at -40 C and 1.62 V. With 30 samples
+at fast_hot (`--corner fast_hot --schematic`) the cascodes kept at least 12.3 UT and the nsum sink 5.3 UT. The
+feeds' lower VSD costs temperature coefficient, though. The nominal trimmed output at tt spans 0.8007 to 0.8053 V
+over the box, against 0.8007 to 0.8018 V from the same command on the drawn core's schematic, and trimmed_high at
+fast_hot reads 0.8111 V over 30 samples, against 0.8052 V in the CI run with the drawn core extracted, still inside
+0.828 V. The divider tap b would have to be fitted again with the new reference. Both changes lie in the drawn
+core, so they wait for the core to be drawn again.
 
 ## Planted compensation fault no longer caught
 
