@@ -82,33 +82,22 @@ let outside = abs(out_v - out_1v8) gt 0.01*out_1v8
 let dropout = vecmax(outside*supply_v)
 
 * the same sweep at both ends of the trim range
-alterparam code=0
-reset
-option temp=27
-op
-dc vdd 0 1.98 0.01
-let out_end = v(out)
-meas dc out_end_1v8 find v(out) at=1.8
-let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
-let dropout_end = vecmax(outside_end*v(vdd))
-set end_plot = "$curplot"
-setplot $trimmed_plot
-let out_code0_v = {$end_plot}.out_end
-let dropout_code0_v = {$end_plot}.dropout_end
-
-alterparam code=63
-reset
-option temp=27
-op
-dc vdd 0 1.98 0.01
-let out_end = v(out)
-meas dc out_end_1v8 find v(out) at=1.8
-let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
-let dropout_end = vecmax(outside_end*v(vdd))
-set end_plot = "$curplot"
-setplot $trimmed_plot
-let out_code63_v = {$end_plot}.out_end
-let dropout_code63_v = {$end_plot}.dropout_end
+* Each sweep makes its own plot, so its curve and drop-out are copied back to the trimmed one.
+foreach end 0 63
+  alterparam code=$end
+  reset
+  option temp=27
+  op
+  dc vdd 0 1.98 0.01
+  let out_end = v(out)
+  meas dc out_end_1v8 find v(out) at=1.8
+  let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
+  let dropout_end = vecmax(outside_end*v(vdd))
+  set end_plot = "$curplot"
+  setplot $trimmed_plot
+  let out_code{$end}_v = {$end_plot}.out_end
+  let dropout_code{$end}_v = {$end_plot}.dropout_end
+end
 wrdata curve_supply.txt supply_v out_v bias_ua vcore_v out_code0_v out_code63_v
 
 * live circuit over the supply range
