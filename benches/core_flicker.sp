@@ -1,13 +1,15 @@
 * Core flicker noise by device group
 * The core bench's circuit, with each group's flicker noise at vcore summed by instance name.
 * Instance names exist only in the schematic, so this deck runs on it alone.
+.include circuits/vref_enable.spice
 .include circuits/vref_bias.spice
 .include circuits/vref_startup.spice
 .include benches/windows.inc
 
 Vdd vdd 0 {vdd} ac 1
-Xstartup vdd 0 en pbias nbias vref_startup
-Xbias vdd 0 en pbias nbias vref_bias
+Xenable vdd 0 en on off vref_enable
+Xstartup vdd 0 off pbias nbias vref_startup
+Xbias vdd 0 on off pbias nbias vref_bias
 Xcore vdd 0 pbias nbias rail vcore vref_core
 Cfilter vcore 0 75p
 

@@ -9,9 +9,10 @@
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vsupply vdd 0 {vdd}
-Xstartup vdd 0 en pbias nbias vref_startup
-Xbias vdd 0 en pbias nbias vref_bias
-Xbuffer vdd 0 en pbias inp fb out vref_buffer
+Xenable vdd 0 en on off vref_enable
+Xstartup vdd 0 off pbias nbias vref_startup
+Xbias vdd 0 on off pbias nbias vref_bias
+Xbuffer vdd 0 on off pbias inp fb out vref_buffer
 Xtrim vdd 0 out fb trim0 trim1 trim2 trim3 trim4 trim5 vref_trim
 Xload vdd 0 pbias nbias out load_vcore vref_core
 

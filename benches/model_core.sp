@@ -5,8 +5,9 @@
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vsupply vdd 0 {vdd}
-Xstartup vdd 0 en pbias nbias vref_startup
-Xbias vdd 0 en pbias nbias vref_bias
+Xenable vdd 0 en on off vref_enable
+Xstartup vdd 0 off pbias nbias vref_startup
+Xbias vdd 0 on off pbias nbias vref_bias
 Xcore vdd 0 pbias nbias rail vcore vref_core
 
 * enable, held high from the supply through 1 kOhm

@@ -6,10 +6,11 @@
 .nodeset v(pbias)={vdd-0.45} v(nbias)=0.45
 
 Vdd vdd 0 {vdd}
-Xstartup vdd 0 en pbias nbias vref_startup
-Xbias vdd 0 en pbias nbias vref_bias
+Xenable vdd 0 en on off vref_enable
+Xstartup vdd 0 off pbias nbias vref_startup
+Xbias vdd 0 on off pbias nbias vref_bias
 Xcore vdd 0 pbias nbias out vcore vref_core
-Xbuffer vdd 0 en pbias vcore inn out vref_buffer
+Xbuffer vdd 0 on off pbias vcore inn out vref_buffer
 Xtrim vdd 0 out fb trim0 trim1 trim2 trim3 trim4 trim5 vref_trim
 
 * enable, held high from the supply through 1 kOhm

@@ -1,13 +1,9 @@
 * Beta multiplier bias
-.subckt vref_bias vdd vss en pbias nbias
+.subckt vref_bias vdd vss on off pbias nbias
 
-* enable inverter
-XPinvert en_inverted en vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNinvert en_inverted en vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* bias line holds, on while en is low
-XPhold pbias en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ every pbias mirror off
-XNhold nbias en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ every nbias mirror off
+* bias line holds
+XPhold pbias on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ every pbias mirror off
+XNhold nbias off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ every nbias mirror off
 
 * pmos mirror
 XMmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, low threshold leaves room at 1.62 V and -40 C
@@ -45,5 +41,4 @@ Cwire_pbias pbias vss 10f
 Cwire_nbias nbias vss 10f
 Cwire_source source vss 5f
 Cwire_cascode cascode vss 5f
-Cwire_en_inverted en_inverted vss 2f
 .ends vref_bias

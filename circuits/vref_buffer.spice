@@ -1,28 +1,20 @@
 * Reference output buffer
 
-.subckt vref_buffer vdd vss en pbias inp inn out
+.subckt vref_buffer vdd vss on off pbias inp inn out
 
-* enable inverters
-* The second inverter gives the PMOS holds a gate that follows vdd, so that supply ripple does
-* not modulate their leakage into the control's high-impedance nodes.
-XPinvert en_inverted en vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNinvert en_inverted en vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPrestore en_restored en_inverted vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNrestore en_restored en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* holds while en is low
+* holds while the part is off
 * Each gate of the output stage and each bias node of the class-AB control gets its own switch,
 * since a gate left without current can float to a level that turns its device on. The holds on
 * the bias nodes are long, to keep their leakage small at fast_hot.
-XNhold_drive drive en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPhold_gate gate en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPhold_bias_p bias_p en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPhold_stack_p stack_p en_restored vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_bias_n bias_n en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_stack_n stack_n en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_charge charge en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_limit limit en_inverted vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_out out en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out to a defined level for the monitors it feeds
+XNhold_drive drive off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_gate gate on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_bias_p bias_p on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_stack_p stack_p on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_bias_n bias_n off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_stack_n stack_n off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_charge charge off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_limit limit off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_out out off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out to a defined level for the monitors it feeds
 
 * input tail
 * three units, 0.72 uA
@@ -205,7 +197,5 @@ Cwire_limit limit vss 2f
 Cwire_charge charge vss 2f
 Cwire_inn inn vss 3f
 Cwire_out out vss 10f
-Cwire_en_inverted en_inverted vss 2f
-Cwire_en_restored en_restored vss 2f
 
 .ends vref_buffer

@@ -1,14 +1,10 @@
 * Bias start-up
-.subckt vref_startup vdd vss en pbias nbias
-
-* enable inverter
-XPinvert en_inverted en vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNinvert en_inverted en vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt vref_startup vdd vss off pbias nbias
 
 * pull-up chain switch
-* Opens the chain while en is low. The bias block then holds nbias at vss, which would
+* Opens the chain while the part is off. The bias block then holds nbias at vss, which would
 * otherwise turn the pull-up fully on and push kick up against the pbias hold.
-XPenable limit0 en_inverted vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPenable limit0 off vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull-up limiter
 * Six always-on devices above the pull-up degenerate it, so that it carries about 35 nA at
@@ -32,7 +28,7 @@ XMpullup3 kick nbias pullup2 vdd sky130_fd_pr__pfet_01v8 L=20 W=0.42 nf=1 ad=0.1
 XMdischarge kick nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, sinks Iu, at least five times the pull-up
 
 * kick hold
-XMhold kick en_inverted vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the injector off while en is low
+XMhold kick off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the injector off while the part is off
 
 * injector
 XMinject pbias kick vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, a few uA pulls pbias down against its load
@@ -40,5 +36,4 @@ XMinject pbias kick vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 ad=0.12 as=0
 * wire loads
 Cwire_kick kick vss 2f
 Cwire_limit0 limit0 vss 1f
-Cwire_en_inverted en_inverted vss 2f
 .ends vref_startup
