@@ -6,15 +6,21 @@
 * Each gate of the output stage and each bias node of the class-AB control gets its own switch,
 * since a gate left without current can float to a level that turns its device on. The holds on
 * the bias nodes are long, to keep their leakage small at fast_hot.
+* When the part turns off, drive is grounded while bias_n still holds its charge, so XNcontrol
+* pulls on gate until bias_n has discharged. The gate and bias_n holds are sized to win that
+* fight. With both at L=1 W=0.42, gate fell to 0.12 V at slow_cold and out rose by 68%.
 XNhold_drive drive off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPhold_gate gate on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPhold_gate gate on vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5, since L=0.15 leaks nA into gate at fast_hot
 XPhold_bias_p bias_p on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPhold_stack_p stack_p on vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNhold_bias_n bias_n off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNhold_bias_n bias_n off vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the 13 pF filter in about 160 ns at slow_cold
 XNhold_stack_n stack_n off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNhold_charge charge off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNhold_limit limit off vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNhold_out out off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ out to a defined level for the monitors it feeds
+* Empties the vcore filter with out, so that a restart after a short low pulse finds vcore at
+* zero as at power-up. With vcore still charged, out overshot by 2.0% at slow_cold.
+XNhold_inp inp off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input tail
 * three units, 0.72 uA
