@@ -2,8 +2,8 @@
 .subckt vref_enable vdd vss en on off
 
 * deglitch filter
-* About 0.93 MOhm and 1.8 pF. A low or high pulse on en must last about 1.8 us at tt, 1.3 us at
-* fast_hot and 2.4 us at slow_cold before the trigger sees it.
+* About 0.93 MOhm and 1.8 pF. A low pulse on en must last about 1.8 us at tt, 1.3 us at fast_hot
+* and 2.4 us at slow_cold before the trigger sees it.
 XRfilter1 en filter1 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ one leg of four
 XRfilter2 filter1 filter2 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ one leg of four
 XRfilter3 filter2 filter3 vss sky130_fd_pr__res_high_po w=0.35 l=250 $ one leg of four
@@ -11,7 +11,7 @@ XRfilter4 filter3 filtered vss sky130_fd_pr__res_high_po w=0.35 l=250 $ one leg 
 XCfilter filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Schmitt trigger
-* The p side is lvt because a pfet_01v8 stack at 1.62 V and -40 C only trips once en is below
+* The p side is lvt because a pfet_01v8 stack at 1.62 V and -40 C trips only once en is near or below
 * 0.3 of the supply. The feedback devices are long, which sets the thresholds near 0.4 and 0.6
 * of the supply and keeps the current through them small with en between the two.
 XPupper mid_p filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -104,3 +104,68 @@ equation. The figure 0.854 in the architecture is the same value rounded.
 
 No capacitor is placed across the upper ladder, so the loop keeps its feedback factor of 1/G0 at every frequency
 below the buffer's own poles.
+
+## Enable input
+
+The architecture's enable section gives each block its own inverter on en. The three blocks now share one input
+cell, vref_enable, as the architecture's section on a clean enable asks. en passes a res_high_po and MIM filter
+of about 0.93 MOhm and 1.8 pF into a Schmitt trigger with long devices, and two inverters drive the lines on
+(high while the part runs) and off (its complement). Every PMOS hold takes its gate from on and every NMOS hold
+from off, each by its own switch, and both lines swing from rail to rail. The top cell keeps its pins.
+
+| Cell | Ports | Change |
+|---|---|---|
+| vref_enable | vdd vss en on off | new: filter, Schmitt trigger and output inverters |
+| vref_startup | vdd vss off pbias nbias | off in place of en |
+| vref_bias | vdd vss on off pbias nbias | on and off in place of en |
+| vref_buffer | vdd vss on off pbias inp inn out | on and off in place of en |
+
+Benches that place the blocks without the top level (core, core_flicker, stability, model_core, model_buffer)
+place the input cell beside them, with en held high through 1 kOhm as before.
+
+The thresholds below come from a transient of the cell alone, run by hand with ngspice on the header of a
+`signoff sim signoff/vref.toml enable` run at each corner. en was ramped from 0 to the supply and back over
+1 ms each way through 1 kOhm, and then pulsed low for 0.8 to 3 us in 0.1 us steps. The thresholds are
+fractions of the supply.
+
+| Corner | Rising threshold | Falling threshold | Shortest low pulse that turns the part off | Cell current, en at 0.3 and 0.7 of the supply |
+|---|---|---|---|---|
+| tt | 0.600 | 0.434 | 1.8 us | 11 nA, 40 nA |
+| slow_cold | 0.618 | 0.385 | 2.4 us | 0.25 nA, 0.18 nA |
+| fast_hot | 0.584 | 0.459 | 1.3 us | 79 nA, 259 nA |
+
+A low pulse of up to 1.2 us on en therefore never reaches the blocks. A longer low pulse turns the part
+off, and it restarts from its zero-current state as at power-up. The trigger's p side is pfet_01v8_lvt, because
+with pfet_01v8 the falling threshold lay at 0.26 to 0.32 of the supply at slow_cold (design failures).
+
+When the part turns off, on falls one inverter ahead of off, so the PMOS holds on gate, bias_p, stack_p and pbias
+close first. drive, bias_n, out and the vcore filter are then grounded together. XNcontrol still conducts from
+gate to the grounded drive until bias_n has discharged, so the gate hold (pfet_01v8 L=0.5 W=2) and the bias_n
+hold (nfet_01v8 L=0.5 W=1) are larger than the other holds. bias_n falls below 0.1 V 160 ns after off rises at
+slow_cold. Either hold alone at its new size keeps out from rising at the three corners, so the planted fault
+disable_holds_weak returns both to L=1 W=0.42. The hold on the vcore filter (XNhold_inp) is not on the
+architecture's hold list. It makes a restart after a short low pulse start from vcore at zero (design failures).
+
+The enable bench gives these figures (`signoff sim signoff/vref.toml enable --corner tt`, and the same at
+slow_cold and fast_hot, on commit 02eab5b). The peaks are above out's highest level in the 5 us before each edge,
+the worst of 2 and 50 pF.
+
+| Figure | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| Peak after en falls | 0.0083% | 0.63% | 0.0021% | at most 2% |
+| Peak after a 0.1 or 1 us low pulse | 0% | 2.99% | 0% | at most 2% |
+| Supply current, en at 0.3 of the supply | 11.8 nA | 0.46 nA | 93.4 nA | at most 1 uA |
+| out, en at 0.3 of the supply | 0.8 uV | 1.1 uV | 13 uV | at most 10 mV |
+| out at 0.7 against 1.0 of the supply | 0.00004% | 0.00004% | 0.00005% | within 0.1% |
+| out below 80 mV after en falls, 50 pF | 2.12 us | 2.89 us | 1.64 us | at most 100 us |
+| Largest supply current, 1 ms en ramps | 80.0 uA | 48.5 uA | 127.7 uA | printed only |
+| Supply current with en low | 0.159 nA | 0.076 nA | 11.4 nA | 1 nA at tt, 100 nA |
+| out within 1% after en rises | 149 us | 184 us | 120 us | at most 500 us |
+| Overshoot after en rises | 0.00006% | 0.38% | 0% | at most 2% |
+
+The slow_cold peaks on 2 pF are the output stage's ring with 1 uA of load (the design review, finding 30), which
+the same deck shows with no edge on en. On 50 pF the peak after a pulse is 0% and after en falls 0.0005% (design
+failures). The largest current
+during the slow ramps is the start-up's own inrush. A clean en edge on a settled part drew 78.3 uA at tt and
+130.3 uA at fast_hot in a deck run by hand before the vcore hold was added, against 78.1 and 130.8 uA from the
+slow ramp in the same netlist. On commit ec85344 the slow ramp drew 172 uA at tt.

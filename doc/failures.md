@@ -212,3 +212,65 @@ and load, and the fault was not caught. The narrow ladder has about an eighteent
 capacitance at fb, and the loop kept its margin on one unit. The fault now ties the Miller units to vss instead of
 out, a wiring slip that leaves the loop uncompensated, and a copy of that clean clone with the patch applied gave
 -61.3 to -26.1 degrees at all nine points of the stability bench.
+
+## Out rose when en fell
+
+The enable bench with its glitch cases, run on a copy of commit ec85344 (`signoff sim signoff/vref.toml enable
+--corner tt`, and the same at slow_cold), gave a peak after en falls of 90.7% at tt and 85.8% at slow_cold on
+2 pF (47.3% and 65.7% on 50 pF), the same after a 0.1 us or 1 us low pulse (up to 117%), out 0.65% off at tt with
+en at 0.7 of the supply, and 172 uA of supply current at tt during a slow en ramp. Each block inverted en on its
+own, and the buffer grounded drive one inverter before it held gate. bias_n kept its charge on 13 pF, so
+XNcontrol pulled gate down from the grounded drive against the weak gate hold (L=1 W=0.42), and the pull-up
+drove out up until bias_n had discharged.
+
+The three blocks now share one Schmitt input behind a deglitch filter (design notes, enable input), whose on
+line falls one inverter ahead of off, so the PMOS holds close first. With the old hold sizes this still let gate
+fall to 0.12 V and out rise by 67.5% on 50 pF and 90% on 2 pF at slow_cold (a deck of the whole part with en
+dropped at 300 us and a 20 ns step over 299 to 306 us, run by hand on the header of `signoff sim
+signoff/vref.toml enable --corner slow_cold`). The gate hold is now pfet_01v8 L=0.5 W=2 and the bias_n hold nfet_01v8 L=0.5 W=1, which empties
+bias_n 160 ns after off rises at slow_cold against 500 ns before, and the same copy gives -0.04% on 50 pF. A gate
+hold at L=0.15 worked as well but leaks 2.5 nA into gate at fast_hot, against 9 fA at L=0.5. Either hold alone
+at its new size keeps out down at slow_cold (-0.03% on 50 pF with the gate hold at L=1 W=0.42), so the planted
+fault weakens both, and `signoff sim signoff/vref.toml enable --corner slow_cold` on a copy with that patch gives
+disable_peak 86.1%.
+
+## Schmitt trigger tripped below 0.3 of the supply at slow_cold
+
+The first Schmitt trigger had a pfet_01v8 p side. A 1 ms ramp of en up and down, run by hand on the cell alone at
+each corner, put its falling threshold at 0.26 to 0.32 of the supply at slow_cold for every size tried (feedback
+length 4 to 16, input width 0.42 to 2), against 0.28 to 0.49 at tt and fast_hot. At 1.62 V and -40 C the
+pfet_01v8 threshold leaves the p stack too little gate drive until en is near 0.5 V. A part whose falling
+threshold lies below 0.3 of the supply stays on with en held there after it has been on, which
+partial_low_current and partial_low_output catch. The p side is now pfet_01v8_lvt, which puts the falling threshold at 0.385 of the supply at
+slow_cold.
+
+## Supply current read through trapezoidal integration
+
+In the cell's ramp deck with the default trapezoidal integration and a 0.5 us step, the supply current with en
+at 0.3 of the supply on the way down read 198 nA at tt, most of it in the output inverters, whose nodes were
+not moving. An operating point at the same en gave 11.6 nA, and gear integration 12.5 nA. The enable bench
+therefore reads every current under gear, and uses trapezoidal integration only in its two glitch cases, where a
+peak on 2 pF can ring.
+
+## Restart after a low pulse just longer than the filter
+
+A low pulse just longer than the deglitch filter kills the bias and grounds out, while the 85 pF vcore filter
+keeps its charge. On restart the first stage then sees vcore at its final value and out near zero, and out
+overshoots. In a scan of low pulses of 1.2 to 10 us on 50 pF from a settled start (a deck of the whole part run
+by hand on the header of the enable bench's run, trapezoidal integration and a 20 ns step throughout), pulses of
+2.6 to 5 us overshot by 1.96 to 2.04% at slow_cold, a 10 us pulse by 1.85%, and pulses of 1.8 to 5 us by at
+most 0.035% at tt. On commit ec85344 a 10 us pulse gave 1.81% at slow_cold (the same deck on that commit's
+cells, gear and a 0.2 us step). The bench's pulse case, 290 us after the supply ramp, read only 0.62%, because
+the part has not fully settled by then. An NMOS hold now empties the vcore filter with out, so a restart starts
+from vcore at zero as at power-up. The same scan then gives 1.18% at slow_cold for pulses of 2.6 to 10 us and
+0% at tt (the tt figures with a 0.2 us step), and the pulse case reads 0.35%. The remaining overshoot at
+slow_cold was not traced further.
+
+## Glitch rows on 2 pF read the output's ring at slow_cold
+
+`signoff sim signoff/vref.toml enable --corner slow_cold` gives pulse_peak 2.99% against 2%, from the 0.1 us
+pulse on 2 pF, with 0% on 50 pF. The same 2 pF deck with no edge on en (run by hand) rises 3.00% over the same
+window and rings at 51 mV peak to peak by 600 us, which is the oscillation of the class-AB stage on 2 pF with
+1 uA of load (the design review, finding 30). The run starts from an operating point and the ring is still
+growing at the first pulse, so the level before that pulse lies below the ring's peak. The row stays unmet until
+the output stage is damped. disable_peak reads 0.63% on 2 pF at slow_cold for the same reason.
