@@ -3,11 +3,12 @@
 .subckt vref_core vdd vss pbias nbias rail vcore
 
 * feed cascode bias
-* A wide pfet_01v8 diode sits a threshold difference below pbias, which leaves each feed at least
-* 0.19 V and each cascode 0.13 V at slow_cold over temperature. Its sink comes from nbias, so that
-* the cascodes add no zero-current state.
-XPcascode_ref pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMcascode_ref pcascode nbias vss vss sky130_fd_pr__nfet_01v8 L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter unit
+* A long pfet_01v8_lvt diode at sixteen times the cascodes' current density splits the room above
+* ptop between feed and cascode by that density ratio, which no process corner moves. A pfet_01v8
+* diode split it by a threshold difference, and left the cascodes 37 mV on a fast part at -40 C.
+* Its sink comes from nbias, so that the cascodes add no zero-current state.
+XPcascode_ref pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcascode_ref pcascode nbias vss vss sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, a quarter left the feeds 4.3 UT and 17% short of their current
 
 * NMOS pair feed, two bias units, cascoded
 XPfeed_na feed_na pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
@@ -65,10 +66,10 @@ XPcascode_pc ptop pcascode feed_pc vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 
 XPcascode_pd ptop pcascode feed_pd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet_01v8 follower, four units
-XPfollow_a vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the lvt diode's W/L trims the PTAT part of dVP, L = 5 cuts the lvt corner shift
-XPfollow_b vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfollow_c vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPfollow_d vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPfollow_a vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 1.8 times the lvt diode's W/L trims the PTAT part of dVP, L = 5 cuts the lvt corner shift
+XPfollow_b vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XPfollow_c vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XPfollow_d vss nsum ptop ptop sky130_fd_pr__pfet_01v8 L=5 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * pfet_01v8_lvt diode, two units
 XPdiode_a psum psum ptop ptop sky130_fd_pr__pfet_01v8_lvt L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 um2 in all, shares the n-well at ptop

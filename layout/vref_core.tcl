@@ -146,10 +146,16 @@ proc tap_link {p x y dir} {
 # pads gdir. Stubs go to the bus heights in levels, and a net with no level is left to the
 # caller. A source on the bulk net is tied to the tap beside it, and with bulk "island" each unit
 # sits in a p-well island of its own, tied to its source. A unit with gate = drain is a diode,
-# and one with all three alike is a dummy.
-proc row {units cells p x0 pitch y sdir gdir levels bulk} {
+# and one with all three alike is a dummy. A kind listed in widths has pins of its own width.
+proc row {units cells p x0 pitch y sdir gdir levels bulk {widths {}}} {
     set x $x0
+    set row_p $p
     foreach {kind source drain gate} $units {
+        set p $row_p
+        if {[dict exists $widths $kind]} {
+            set p [dict replace $p w [dict get $widths $kind]]
+            dict set p gx [expr {[dict get $p w]/2 + ([dict get $p gin]+[dict get $p gout])/2}]
+        }
         place [dict get $cells $kind] $x $y 90
         set ys [expr {$y + $sdir*[dict get $p sd]}]
         set yd [expr {$y - $sdir*[dict get $p sd]}]
@@ -309,14 +315,19 @@ set feed_y 42.5
 set pc [pins p 8 4]
 set pf [pins p 2 8]
 
-# draw one n-well for both rows and the cascode reference diode above them
+# draw one n-well for both rows, and a narrow arm of it up round the cascode reference diode
 # The diode shares the feeds' tap, and its drain stub falls between the stubs of the first
-# two columns.
+# two columns and runs down over its own gate to the pcascode bus. The arm keeps the well,
+# and with it vdd's capacitance, small.
+set pr [pins p 1 16]
 set ref_x 104.2
-set ref_y [expr {$feed_y + [dict get $pf tap] + 1.2}]
+set ref_y [expr {$feed_y + [dict get $pf tap] + [dict get $pr tap]}]
+set ref_top [expr {$ref_y + [dict get $pr tap] + 0.6}]
 set well_x1 [expr {$column_x0-4.8}]
 set well_x2 [expr {$column_xn+4.8}]
-rect nwell $well_x1 [expr {$cascode_y-2.6}] $well_x2 [expr {$ref_y+1.2}]
+set well_top [expr {$feed_y + [dict get $pf tap] + 1.2}]
+rect nwell $well_x1 [expr {$cascode_y-2.6}] $well_x2 $well_top
+rect nwell [expr {$ref_x-2.2}] $well_top [expr {$ref_x+2.2}] $ref_top
 
 # place the cascodes, sources up to the feeds and gate pads down
 set cell [mos pfet_01v8_lvt 8 4]
@@ -355,14 +366,17 @@ bus $y_pcascode_c [expr {$column_x0-0.5}] [expr {$column_xn-4.0}]
 bus $y_vdd_f [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
 bus $y_pbias_f [expr {$column_x0-0.5}] [expr {$column_xn+0.5}]
 
-# place the cascode reference diode, pfet_01v8
-set p [pins p 16 1]
-set cells [dict create R [mos pfet_01v8 16 1]]
-row {R vdd pcascode pcascode} $cells $p $ref_x 0 $ref_y -1 1 [dict create pcascode $y_pcascode_f] vdd
+# place the cascode reference diode, pfet_01v8_lvt
+set cells [dict create R [mos pfet_01v8_lvt 1 16]]
+row {R vdd pcascode pcascode} $cells $pr $ref_x 0 $ref_y -1 1 [dict create pcascode $y_pcascode_f] vdd
+
+# tap the well above the diode's drain too, since its far end lies 16 um from the feeds' tap
+set yt [expr {$ref_y + [dict get $pr tap]}]
+tap n [expr {$ref_x-1.5}] $yt [expr {$ref_x+1.5}] $yt 0
 
 # substrate tap beside the n-well, out to the guard ring
 set x [expr {$well_x2+0.8}]
-tap p $x [expr {$cascode_y-2.0}] $x [expr {$ref_y+0.6}]
+tap p $x [expr {$cascode_y-2.0}] $x [expr {$well_top-0.6}]
 rect m1 $x [expr {$feed_y-0.15}] $ring_x2 [expr {$feed_y+0.15}]
 
 # Sinks, nfet_01v8 mirrored from the diode
@@ -409,10 +423,10 @@ bus $y_nsum_s [expr {$sink_x0-0.5}] [expr {$strap_nsum+0.5}]
 bus $y_g1_s [expr {$sink_x0-0.5}] [expr {$strap_g1+0.5}]
 
 # Cascode reference sink, nfet_01v8 on the sinks' source tap
-set p [pins n 1 16]
+set p [pins n 1 8]
 set ref_sink_x [expr {$sink_xn+8.7}]
 set ref_sink_y [expr {$yt+[dict get $p tap]}]
-set cells [dict create S [mos nfet_01v8 1 16]]
+set cells [dict create S [mos nfet_01v8 1 8]]
 set levels [dict create pcascode $y_pcascode_r nbias $y_nbias]
 row {S vss pcascode nbias} $cells $p $ref_sink_x 0 $ref_sink_y -1 1 $levels vss
 bus $y_pcascode_r [expr {$ref_sink_x-0.5}] [expr {$strap_pcascode+0.5}]
@@ -438,10 +452,9 @@ set ppair_y 24.5
 set ppair_xn [expr {$ppair_x0 + 7*$ppair_pitch}]
 set p [pins p 4 5]
 rect nwell [expr {$ppair_x0-2.8}] [expr {$ppair_y-3.1}] [expr {$ppair_xn+2.8}] [expr {$ppair_y+[dict get $p tap]+0.4}]
-set cell [mos pfet_01v8 4 5]
-set cells [dict create X $cell F $cell P [mos pfet_01v8_lvt 4 5]]
+set cells [dict create X [mos pfet_01v8 4 5] F [mos pfet_01v8 3.6 5] P [mos pfet_01v8_lvt 4 5]]
 set levels [dict create ptop $y_ptop_p vss $y_vss_r nsum $y_nsum_r psum $y_psum_r]
-row $ppair_units $cells $p $ppair_x0 $ppair_pitch $ppair_y 1 -1 $levels ptop
+row $ppair_units $cells $p $ppair_x0 $ppair_pitch $ppair_y 1 -1 $levels ptop [dict create F 3.6]
 set yt [expr {$ppair_y+[dict get $p tap]}]
 tap n [expr {$ppair_x0-2.0}] $yt [expr {$ppair_xn+2.0}] $yt 0
 bus $y_ptop_p [expr {$ppair_x0-0.5}] [expr {$ppair_xn+0.5}]

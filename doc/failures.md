@@ -202,6 +202,37 @@ fast_hot reads 0.8111 V over 30 samples, against 0.8052 V in the CI run with the
 0.828 V. The divider tap b would have to be fitted again with the new reference. Both changes lie in the drawn
 core, so they wait for the core to be drawn again.
 
+The core is now drawn with the pfet_01v8_lvt W1 L16 diode. On its quarter-unit sink the diode left the feeds
+4.3 to 5.2 UT of drain voltage, and they lost 17% of their current (191 against 231 nA at tt and 27 C, in an
+operating point run by hand on the deck of the record run below). The pfet_01v8 follower carries what the ptop
+feeds leave after the psum sink and the divider, so it lost about a third of its current, and the slopes of
+nsum and dVP both steepened. b = 0.2 then no longer cancelled them, and the core noise rose with the lower
+currents. Each row of the table is a record run (`signoff sim design/vref_design.toml core core_flicker
+--schematic --corner tt,slow_cold,fast_hot`), and the output noise is `signoff sim signoff/vref.toml noise
+--corner tt --schematic` on the same cells.
+
+| Core | nsum / dVP slope at tt (uV/K) | b for a flat vcore, tt / slow_cold / fast_hot | vcore box coefficient at b = 0.2 (ppm/C) | Noise at vcore, tt (uVrms) | Output noise, tt (uVrms) |
+|---|---|---|---|---|---|
+| pfet_01v8 W16 L1 reference, quarter-unit sink (the core before) | -16.7 / +84.8 | 0.197 / 0.198 / 0.202 | 8.1 / 1.6 / 13.3 | 13.2 | 65.5 |
+| pfet_01v8_lvt W1 L16 reference, quarter-unit sink | -35.6 / +121.6 | 0.293 / 0.282 / 0.307 | 46.7 / 39.2 / 55.3 | 15.0 | not run |
+| the same with three follower units | -34.7 / +167.4 | 0.207 / 0.192 / 0.223 | 13.5 / 7.6 / 25.4 | 15.4 | 69.0 |
+| half-unit sink, four follower units of W = 3.6 (drawn) | -25.3 / +126.3 | 0.200 / 0.183 / 0.213 | 10.8 / 10.1 / 19.4 | 13.6 | 66.2 |
+
+Refitting b alone would have put vcore near 0.28 V at tt and 0.31 V at fast_hot, above the vcore window, and
+needed a G0 near 2.85. Three follower units restored the slopes but left the output noise 1 uVrms under the
+70 uVrms row. The half-unit sink gives the diode sixteen times the cascodes' current density, so the feeds get
+6.3 UT or more and most of their current back, and the narrower follower then sets the dVP slope for b = 0.2.
+Scratch decks of the core on its bias, outside the project's benches, tried other knobs on the quarter-unit
+sink. A 200 um divider unit also flattened vcore, but its source impedance with the 85 pF filter would have taken
+the filter's time constant to about 27 us, past the plan's 20 us. Sixteen nsum followers did too, but they widen
+the NMOS pair into the pfet column.
+
+`signoff sim signoff/vref.toml trim --corner tt -j 2`, and the same at slow_cold and fast_hot, with 30 samples
+and the redrawn core extracted, gave the ptop cascodes at least 9.49 UT at tt, 10.06 UT at slow_cold and 8.53 UT
+at fast_hot (sample 11, -40 C), and the nsum sink at least 4.95, 4.67 and 5.25 UT. The trimmed output spans
+0.7965 to 0.8064 V at tt, 0.7961 to 0.8068 V at slow_cold and 0.7968 to 0.8065 V at fast_hot (mean - 3 sigma of
+the lowest to mean + 3 sigma of the highest). ptop_cascode_headroom is met and is no longer in signoff/pending.
+
 ## Planted compensation fault no longer caught
 
 The planted fault on the compensation first left one of the fifteen Miller capacitor units in place. Run on a

@@ -19,11 +19,11 @@ pfets takes the right. The width is set by that column, whose eight W = 8 um cas
 |---|---|
 | Across the block | the divider, twelve res_high_po units one above the other at 1 um pitch, with its metal2 tracks to psum, nsum and vcore at the right-hand heads |
 | Left | 13 nfet_01v8 sinks, with the cascode reference sink at their right-hand end, then the NMOS pair, 21 p-well islands on one deep n-well |
-| Right | 8 PMOS-pair units in one n-well at ptop, then 8 cascodes, 8 feeds and the cascode reference diode in one n-well at vdd |
+| Right | 8 PMOS-pair units in one n-well at ptop, then 8 cascodes and 8 feeds in one n-well at vdd, and the cascode reference diode standing upright above the feeds in a narrow arm of that well |
 
-The top right corner holds no devices, because the pfet column is lower than the left-hand stack, which sets the
-height. The column cannot move left under the NMOS pair either, since its n-well at vdd must keep 4.5 um from the
-deep n-well (nwell.7).
+The top right corner holds only the cascode reference diode, because the pfet column is lower than the
+left-hand stack, which sets the height. The column cannot move left under the NMOS pair either, since its n-well
+at vdd must keep 4.5 um from the deep n-well (nwell.7).
 
 Every transistor is turned by 90 degrees, so that its W runs along the row and its two diffusion contacts face
 the routing channels above and below the row. The channels hold the buses.
@@ -46,7 +46,7 @@ groups of a pair or mirror have their centroid on the same slot.
 | Sinks | `X N N P N N P N N P N N X` | N nsum sink (8), P psum sink (3) | slot 6 |
 | Feeds | `X P N P P N P X` | P ptop feed (4), N g1 feed (2) | slot 3.5 |
 | Cascodes | `X P N P P N P X` | P ptop cascode (4), N g1 cascode (2) | slot 3.5 |
-| PMOS pair | `X F P F F P F X` | F pfet_01v8 follower (4), P pfet_01v8_lvt diode (2) | slot 3.5 |
+| PMOS pair | `X F P F F P F X` | F pfet_01v8 follower (4, W = 3.6 um), P pfet_01v8_lvt diode (2, W = 4 um) | slot 3.5 |
 | Divider | `X R1 R2 R10 R3 R4 R5 R6 R9 R7 R8 X` | R9 and R10 below vcore (2), R1 to R8 above it (8) | row 5.5 |
 
 The diode count of the NMOS pair is odd and the follower count even, so the diodes take the centre slot and every
@@ -56,9 +56,11 @@ the two arrays are about 25 um apart, which the mirror does not cancel.
 
 Each feed stands straight above its own cascode, at the cascodes' pitch of 9.4 um, so the two rows have one
 pattern and each feed node (feed_na, feed_nb, feed_pa to feed_pd) is a metal1 link under 2 um long. The PMOS pair
-is centred under the same columns. The cascode reference, a pfet_01v8 diode (W = 16 um, L = 1 um) over the first
-two feed columns and its nfet_01v8 sink (W = 1 um, L = 16 um) at the right-hand end of the sink row, is matched
-to nothing and has no dummies.
+is centred under the same columns. Its followers are narrower than its diodes, so the script gives each kind
+its own gate pads. The cascode reference, a pfet_01v8_lvt diode (W = 1 um, L = 16 um) between the first two feed
+columns, and its nfet_01v8 sink (W = 1 um, L = 8 um) at the right-hand end of the sink row, are matched to
+nothing and have no dummies. The diode's drain stub runs down over its own gate to the pcascode bus below the
+feeds' vdd and pbias buses.
 
 ## Wells of the NMOS pair
 
@@ -100,7 +102,7 @@ A p+ ring with li and metal1 runs round the block at vss. Each array has taps be
 | NMOS pair | one p+ strip in each island, n+ all round the ring | a strip under the ring, joined to the guard ring |
 | Sinks | none, the sinks sit in the substrate | strips below and above the array, joined to the guard ring |
 | Cascode reference sink | none | the sinks' two strips, which run on past it |
-| Feeds and cascode reference diode | an n+ strip between them, joined to their sources in li | a strip to the right of the n-well, joined to the guard ring in metal1 |
+| Feeds and cascode reference diode | an n+ strip between them, joined to their sources in li, and a short n+ strip above the diode's drain | a strip to the right of the n-well, joined to the guard ring in metal1 |
 | Cascodes | an n+ strip above the sources, joined in li to the two dummies only | the same strip as the feeds |
 | PMOS pair | an n+ strip above the sources, joined to them in li | a strip to the right, joined to the guard ring in metal1 |
 | Divider | none | strips below and above, joined to both sides of the guard ring |
@@ -109,7 +111,9 @@ The cascodes' sources are the feed nodes, not vdd, so their n+ strip is joined o
 dummies' links take it up to the dummy feeds, whose gate, drain and source are joined to the vdd bus.
 
 The sinks have a second strip above their drains because the far end of a 20 um unit is otherwise more than
-15 um from a p+ tap, the latch-up limit in Magic's rules. Only vss taps the substrate.
+15 um from a p+ tap, the latch-up limit in Magic's rules. The reference diode's short n+ strip above its drain
+is there for the same limit on n+ taps, since its drain lies 16 um from the feeds' strip. Only vss taps the
+substrate.
 
 ## Ports
 
@@ -136,10 +140,10 @@ start-up at every corner. The figures below are from that run (build/signoff/vre
 | Figure | Value |
 |---|---|
 | vref_core.area_um2 | 11716 um2 |
-| vref_core.wiring_fF | 812 fF |
-| core_tempco, tt | 8.13 ppm/C |
-| core_tempco, slow_cold | 1.60 ppm/C |
-| core_tempco, fast_hot | 13.28 ppm/C |
+| vref_core.wiring_fF | 814 fF |
+| core_tempco, tt | 10.78 ppm/C |
+| core_tempco, slow_cold | 10.10 ppm/C |
+| core_tempco, fast_hot | 19.35 ppm/C |
 
 The core_tempco row (core.vcore_box_ppm) has a limit of 150 ppm/C, the core's design target in the trimmed-error
 budget. Antenna and density rules are not run. The wiring capacitance is the extracted capacitance of each net
@@ -149,21 +153,23 @@ to all others.
 |---|---|
 | vss | 541 |
 | rail | 312 |
-| vdd | 212 |
+| vdd | 215 |
 | g1 | 179 |
-| nsum | 172 |
-| ptop | 64 |
+| nsum | 171 |
+| ptop | 65 |
+| pcascode | 41 |
 | psum | 38 |
-| pcascode | 36 |
 | pbias | 35 |
 | divider inner nodes | 11 |
-| nbias | 7 |
+| nbias | 5 |
 | each feed node | 2 |
 | vcore | 2 |
 
 Most of rail's capacitance is the deep n-well's area and ring to the substrate (204 fF to vss), and most of vdd's
-is the n-well of the feeds and cascodes (160 fF to vss). Most of nsum's is the follower islands' junction with the
-deep n-well (69 fF to rail) and the buses that join the pair, the sinks and the divider.
+is the n-well of the feeds and cascodes (161 fF to vss). Most of nsum's is the follower islands' junction with
+the deep n-well (69 fF to rail) and the buses that join the pair, the sinks and the divider. The reference
+diode's arm of the vdd well is 4.4 um wide. A first draft that carried the whole well up round the diode gave
+vdd 360 fF in `signoff extract signoff/vref_core.toml vref_core`.
 
 ## Working on the layout
 
