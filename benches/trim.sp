@@ -78,6 +78,8 @@ set sink_least = 1e3
 set sink_temp = 0
 set cascode_least = 1e3
 set cascode_temp = 0
+set control_least = 1e3
+set control_temp = 0
 foreach supply 1.62 1.8 1.98
   alterparam vdd=$supply
   reset
@@ -104,6 +106,16 @@ foreach supply 1.62 1.8 1.98
         let point_temp = v(temperature)
         set cascode_temp = "$&point_temp"
       end
+    end
+
+    * read the XNcontrol headroom from node voltages
+    * Node voltages and not device terminals, so that the reading holds on an extracted buffer.
+    let control = -1
+    let control = (v(xdut.xbuffer.control_cascode) - v(xdut.xbuffer.drive))/ut
+    if control lt $control_least
+      set control_least = "$&control"
+      let point_temp = v(temperature)
+      set control_temp = "$&point_temp"
     end
 
     * read the output and the live windows
@@ -136,9 +148,11 @@ let nsum_sink_vds_ut = $sink_least
 let nsum_sink_temp_c = $sink_temp
 let ptop_cascode_vds_ut = $cascode_least
 let ptop_cascode_temp_c = $cascode_temp
+let xncontrol_vds_ut = $control_least
+let xncontrol_temp_c = $control_temp
 let live = $live
 let dead = 1 - live
-foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_untrimmed_v vout_trimmed_v vout_max_v vout_min_v nsum_sink_vds_ut nsum_sink_temp_c ptop_cascode_vds_ut ptop_cascode_temp_c
+foreach name ibias_ua trim_code trim_temp_c trim_vdd_v vout_untrimmed_v vout_trimmed_v vout_max_v vout_min_v nsum_sink_vds_ut nsum_sink_temp_c ptop_cascode_vds_ut ptop_cascode_temp_c xncontrol_vds_ut xncontrol_temp_c
   if live
     let value = $name
     echo "$name = $&value"

@@ -233,6 +233,17 @@ at fast_hot (sample 11, -40 C), and the nsum sink at least 4.95, 4.67 and 5.25 U
 0.7965 to 0.8064 V at tt, 0.7961 to 0.8068 V at slow_cold and 0.7968 to 0.8065 V at fast_hot (mean - 3 sigma of
 the lowest to mean + 3 sigma of the highest). ptop_cascode_headroom is met and is no longer in signoff/pending.
 
+## Drain room of XNcontrol
+
+The trim bench now also reads, for each sample, the least drain-source voltage of the class-AB control's
+XNcontrol over its temperature and supply box, from the voltages of control_cascode and drive, so that the
+reading still works once the buffer is extracted. `signoff sim signoff/vref.toml trim --corner tt -j 2`, and the
+same at slow_cold and fast_hot, with 30 samples and the redrawn core, gave 3.24 UT at tt, 3.16 UT at slow_cold
+and 3.32 UT at fast_hot, sample 9 each time, against the project's 4 UT (xncontrol_headroom). XNcontrol_cascode
+is ten times XNcontrol's width, which was chosen for about 0.1 V of drain voltage, and a weak-inversion device
+needs about 4 UT to saturate. The stage and control devices are to be resized, which gives the drain its room,
+and the row stands in signoff/pending until then.
+
 ## Planted compensation fault no longer caught
 
 The planted fault on the compensation first left one of the fifteen Miller capacitor units in place. Run on a
