@@ -24,7 +24,7 @@ TAGS = {
     "buffer_point": 7,
     "buffer_supply": 7,
     "buffer_noise_point": 5,
-    "buffer_gm": 4,
+    "buffer_gm": 6,
     "whole_point": 6,
     "whole_noise_point": 6,
     "whole_noise_total": 1,
@@ -151,6 +151,34 @@ def trim_segments(netlist):
     return segments
 
 
+def control_feeds(netlist):
+    """Device and size of the buffer's XPfeed and XPfeed_copy from the simulated vref_buffer netlist."""
+    feeds = {}
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = len(fields) > 1 and fields[1] == "vref_buffer"
+                continue
+            if fields[0].lower() == ".ends":
+                inside = False
+                continue
+            name = {"xpfeed": "feed", "xpfeed_copy": "copy"}.get(fields[0].lower())
+            if not inside or name is None:
+                continue
+            device = re.search(r"\bsky130_fd_pr__(\w+)", line)
+            sizes = {key.lower(): float(value) for key, value in re.findall(r"\b([wlWL])=(%s)" % NUMBER, line)}
+            if not device or set(sizes) != {"w", "l"}:
+                raise BenchError("vref_buffer %s without a device, w and l: %s" % (fields[0], line.strip()))
+            feeds[name] = {"device": device.group(1), "w": sizes["w"], "l": sizes["l"]}
+    if set(feeds) != {"feed", "copy"}:
+        raise BenchError("no XPfeed and XPfeed_copy of vref_buffer in %s" % netlist)
+    return feeds
+
+
 def live_bias(rows, column, windows):
     low, high = windows["bias_low"], windows["bias_high"]
     return all(low <= row[column] <= high for row in rows)
@@ -192,7 +220,7 @@ def buffer_parameters(found):
     gm = need(found, "buffer_gm", "buffer run", 1)[0]
     return {"points": [dict(zip(names, row)) for row in points],
             "supply_points": [dict(zip(names, row)) for row in supply],
-            "input_stage": dict(zip(["pair_gm", "pair_current", "load_gm", "load_current"], gm))}
+            "input_stage": dict(zip(["pair_gm", "pair_current", "load_gm", "load_current", "feed_gm", "feed_copy_gm"], gm))}
 
 
 def noise_parameters(directory):
@@ -290,7 +318,7 @@ def main():
         "supply": noise_point[1],
         "core": core_parameters(core),
         "ladder": ladder_parameters(ladder, trim_segments(netlist)),
-        "buffer": buffer_parameters(buffer),
+        "buffer": dict(buffer_parameters(buffer), control_feeds=control_feeds(netlist)),
         "noise": noise_parameters(directory),
     }
     parameters = model.Parameters(data)

@@ -80,14 +80,17 @@ alterparam code=32
 reset
 option temp=27
 
-* gm and drain current of one input device and one load device at 27 C
-* Prints: pair gm in S, pair current in A, load gm in S, load current in A.
+* gm and drain current of one input device and one load device at 27 C, and gm of both control feeds
+* Prints: pair gm in S, pair current in A, load gm in S, load current in A, XPfeed gm and
+* XPfeed_copy gm in S.
 op
 let pair_gm = @m.xbuffer.xpinp.msky130_fd_pr__pfet_01v8[gm]
 let pair_id = abs(@m.xbuffer.xpinp.msky130_fd_pr__pfet_01v8[id])
 let load_gm = @m.xbuffer.xnm2.msky130_fd_pr__nfet_01v8_lvt[gm]
 let load_id = abs(@m.xbuffer.xnm2.msky130_fd_pr__nfet_01v8_lvt[id])
-echo "buffer_gm $&pair_gm $&pair_id $&load_gm $&load_id"
+let feed_gm = @m.xbuffer.xpfeed.msky130_fd_pr__pfet_01v8_lvt[gm]
+let copy_gm = @m.xbuffer.xpfeed_copy.msky130_fd_pr__pfet_01v8_lvt[gm]
+echo "buffer_gm $&pair_gm $&pair_id $&load_gm $&load_id $&feed_gm $&copy_gm"
 foreach supply 1.62 1.98
   alter vsupply dc = $supply
   op

@@ -248,9 +248,22 @@ class Parameters:
             raise ModelInputError("buffer: no point at 27 C and code 32")
         stage = field(buffer, "input_stage", "buffer")
         self.input_stage = {name: number(field(stage, name, "buffer.input_stage"), "buffer.input_stage." + name)
-                            for name in ("pair_gm", "pair_current", "load_gm", "load_current")}
+                            for name in ("pair_gm", "pair_current", "load_gm", "load_current", "feed_gm", "feed_copy_gm")}
         if any(value <= 0 for value in self.input_stage.values()):
             raise ModelInputError("buffer.input_stage: zero or negative")
+
+        # control feed and its copy, as drawn in the simulated netlist
+        feeds = field(buffer, "control_feeds", "buffer")
+        self.control_feeds = {}
+        for name in ("feed", "copy"):
+            where = "buffer.control_feeds." + name
+            device = field(field(feeds, name, "buffer.control_feeds"), "device", where)
+            if device not in PELGROM_VTH:
+                raise ModelInputError("%s.device: %r is not a known device" % (where, device))
+            sizes = [number(field(feeds[name], key, where), "%s.%s" % (where, key)) for key in ("w", "l")]
+            if min(sizes) <= 0:
+                raise ModelInputError("%s: zero or negative size" % where)
+            self.control_feeds[name] = (device, sizes[0], sizes[1])
         self.buffer_supply0, self.buffer_supply_slope = supply_slope(at_trim + supply_points,
                                                                      lambda p: p["inp"] - p["fb"], "buffer")
 
@@ -327,6 +340,10 @@ def mismatch_sigmas(parameters):
     sigmas["buffer_pair"] = math.sqrt(2.0) * Mismatch.threshold_sigma(device, 1, w, l)
     device, w, l = BUFFER_LOAD
     sigmas["buffer_load"] = math.sqrt(2.0) * Mismatch.threshold_sigma(device, 1, w, l)
+    device, w, l = parameters.control_feeds["feed"]
+    sigmas["buffer_feed"] = Mismatch.threshold_sigma(device, 1, w, l)
+    device, w, l = parameters.control_feeds["copy"]
+    sigmas["buffer_feed_copy"] = Mismatch.threshold_sigma(device, 1, w, l)
     w, l, _ = BUFFER_LOAD_RESISTOR
     sigmas["buffer_load_resistor"] = math.sqrt(2.0) * Mismatch.resistor_sigma(w, l, head_share(w, l, parameters.resistor_corner))
     device, w, l = BIAS_NMOS
@@ -460,7 +477,7 @@ def ratio(parameters, code, temperature, sample=None):
 
 # Buffer
 def buffer_offset(parameters, temperature, sample=None):
-    """Input offset: inp - fb at zero output, plus the sample's pair and load terms."""
+    """Input offset: inp - fb at zero output, plus the sample's pair, load and control feed terms."""
     offset = polyval(parameters.offset_fit, temperature - TRIM_TEMPERATURE)
     if sample is None or not sample.values:
         return offset
@@ -469,7 +486,12 @@ def buffer_offset(parameters, temperature, sample=None):
     degeneration = stage["load_gm"] * BUFFER_LOAD_RESISTOR[2]
     load_error = (v["buffer_load"] * stage["load_gm"]
                   + v["buffer_load_resistor"] * stage["load_current"] * degeneration) / (1.0 + degeneration)
-    return offset + v["buffer_pair"] + load_error / stage["pair_gm"]
+
+    # XPfeed's current ends in drive and XPfeed_copy's is mirrored out of it, so the pair takes up
+    # their difference. A threshold up on XPfeed (less current) leaves inp below fb.
+    feed_error = (v["buffer_feed_copy"] * stage["feed_copy_gm"]
+                  - v["buffer_feed"] * stage["feed_gm"])
+    return offset + v["buffer_pair"] + load_error / stage["pair_gm"] + feed_error / stage["pair_gm"]
 
 
 def inverse_gain(parameters, temperature):

@@ -72,6 +72,21 @@ shaped = model.noise_density(filtered)[10]
 expected = 100e-9 / 0.2965 / math.sqrt(1.0 + (filtered.frequency[10] / pole) ** 2)
 result("1 MOhm and 1 nF at vcore shape the density as a %.0f Hz pole" % pole, close(shaped, expected, 1e-4 * expected))
 
+# control feed mismatch: 1 mV on either feed moves the offset by gm 1 mV / pair gm, in opposite senses
+print("== control feed terms")
+sigma = model.mismatch_sigmas(parameters)["buffer_feed"]
+expected = 10.9e-3 / math.sqrt(2.0 * 16.0)
+result("XPfeed's threshold sigma is %.3f mV for W2 L16 (model %.3f mV)" % (expected * 1e3, sigma * 1e3),
+       close(sigma, expected, 1e-9))
+nominal = model.output(parameters, 27.0, 1.8, 32, model.zero_sample(parameters))
+step = 3e-6 * 1e-3 / 12e-6 / (0.25 + 31 * 1.5e-3 + 1e-3)
+for name, sign in (("buffer_feed", 1.0), ("buffer_feed_copy", -1.0)):
+    sample = model.zero_sample(parameters)
+    sample.values[name] = 1e-3
+    shift = model.output(parameters, 27.0, 1.8, 32, sample) - nominal
+    result("1 mV on %s moves out by %+.4f mV (model %+.4f mV)" % (name, sign * step * 1e3, shift * 1e3),
+           close(shift, sign * step, 1e-3 * step))
+
 # worst differences, in both orders
 print("== worst of unequal values")
 model_points = {(0, 27.0): 0.8015, (32, 27.0): 0.7997}
@@ -107,6 +122,12 @@ result("a short noise column fails", raises(model.ModelInputError,
                                             broken(lambda d: d["noise"]["buffer_density"].pop())))
 result("an unknown resistor corner fails", raises(model.ModelInputError,
                                                   broken(lambda d: d.update(resistor_corner="nokit"))))
+result("a control feed of an unknown device fails",
+       raises(model.ModelInputError, broken(lambda d: d["buffer"]["control_feeds"]["feed"].update(device="nokit"))))
+result("a missing control feed copy fails",
+       raises(model.ModelInputError, broken(lambda d: d["buffer"]["control_feeds"].pop("copy"))))
+result("a missing feed gm fails",
+       raises(model.ModelInputError, broken(lambda d: d["buffer"]["input_stage"].pop("feed_copy_gm"))))
 result("a difference over other points fails",
        raises(model.ModelInputError, lambda: model.worst_difference({(0, 27.0): 0.8}, {(32, 27.0): 0.8})))
 command = subprocess.run([sys.executable, "model/vref_model.py", os.path.join(CASES, "model_garbled.json")],
@@ -131,5 +152,11 @@ result("a missing table fails",
 segments = bench.trim_segments(os.path.join(ROOT, "circuits", "vref_trim.spice"))
 result("the ladder netlist has 63 unit segments and both fixed sections",
        len(segments["unit"]) == 63 and segments["top"] and segments["bottom"])
+feeds = bench.control_feeds(os.path.join(CASES, "model_feeds_known.spice"))
+result("XPfeed W3 L10 and XPfeed_copy W2 L16 are read from vref_buffer alone",
+       feeds == {"feed": {"device": "pfet_01v8_lvt", "w": 3.0, "l": 10.0},
+                 "copy": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 16.0}})
+result("a buffer without XPfeed_copy fails",
+       raises(bench.BenchError, lambda: bench.control_feeds(os.path.join(CASES, "model_feeds_no_copy.spice"))))
 
 sys.exit(1 if failures else 0)

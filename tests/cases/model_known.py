@@ -77,7 +77,10 @@ json.dump({
              "unit_current": 0.24e-6, "follower_current": 0.45e-6},
     "ladder": {"points": ladder_points, "segments": segments},
     "buffer": {"points": buffer_points, "supply_points": buffer_supply,
-               "input_stage": {"pair_gm": 12e-6, "pair_current": 0.7e-6, "load_gm": 19e-6, "load_current": 0.7e-6}},
+               "input_stage": {"pair_gm": 12e-6, "pair_current": 0.7e-6, "load_gm": 19e-6, "load_current": 0.7e-6,
+                               "feed_gm": 3e-6, "feed_copy_gm": 3e-6},
+               "control_feeds": {"feed": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 16.0},
+                                 "copy": {"device": "pfet_01v8_lvt", "w": 2.0, "l": 16.0}}},
     "noise": noise,
 }, sys.stdout, indent=1)
 sys.stdout.write("\n")

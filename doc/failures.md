@@ -127,6 +127,18 @@ in moderate inversion, where the model core run's replica of one feed unit gives
 28 /V in weak inversion. The core run now measures gm/Id on a replica of each device kind at its branch current,
 and the buffer run on the buffer's own input devices, and the model gives 3.87 mV.
 
+The budget then still left out the class-AB control's feed XPfeed and its copy XPfeed_copy. XPfeed's current
+ends in drive and the copy's is mirrored out of it, so their mismatch is taken up by the input pair. The model
+now has a term for each (buffer_feed and buffer_feed_copy), with the sizes read from the vref_buffer netlist
+that the bench simulates and the gm of each device from the buffer run. An operating point of the whole circuit
+at tt and code 32, run by hand on the model bench's whole-circuit deck with 1 mV in series with each gate, moved
+out by +0.571 mV for XPfeed and -0.554 mV for XPfeed_copy, where the model gives 0.547 mV each way. On the redrawn core,
+`signoff sim signoff/vref.toml model --corner tt` and `python3 model/vref_model.py` on its parameters give an
+untrimmed sigma of 4.59 mV (4.39 mV without the two terms), against 3.83 mV from 30 transistor samples in
+`signoff sim signoff/vref.toml trim --corner tt -j 2`. The core's feeds now run a few UT into saturation, where
+their gm/Id is about 7% under the saturated replica's (8.12 against 8.69 /V at tt), so the nmos_feed and
+pmos_feed terms read somewhat high.
+
 ## Class-AB output stage, first three forms
 
 The output stage was to fall below 6.5 uA with a pull-up driven through a path referred to vdd. Three forms with a
