@@ -11,7 +11,6 @@ Sshort out 0 short_gate 0 short_switch
 
 .control
 set noaskquit
-option method=gear
 
 * corner supply and trim levels
 op
@@ -25,10 +24,16 @@ end
 
 * event timing, in seconds
 * Every case starts 20 us after a settled start and ends once the supply is back or the short
-* is released, and 800 us are left after that for the recovery.
+* is released, and 800 us are left after that for the recovery. The event and the climb back,
+* up to 400 us after the event, run as their own transient with the step capped at 20 ns, and
+* the whole run again at the coarse step gives the rest.
 set dip_end = 90e-6
 set short_end = 71e-6
+set climb = 400e-6
 set stop = 900e-6
+
+* keep only the vectors that the figures read
+save out vdd xdut.vcore vmonitor#branch
 
 * monitor supplies held at the corner value
 alter @vmonitor_supply[pwl] = [ 0 $supply 1 $supply ]
@@ -83,34 +88,78 @@ foreach index 1 2 3 4 5 6
   end
   echo "case $case: final out $final_out V, bias $&final_bias_ua uA, live $case_live"
 
-  * transient from the settled point
-  tran 0.2u $stop
-
-  * largest overshoot above the final value
-  * The peak is taken over the whole run, so that a rise on the supply's return edge counts, and
-  * as at least the final value, so that a run without overshoot prints zero.
+  * event and climb back, step capped at 20 ns
+  * Trapezoidal, because out rings near 0.6 MHz on the climb back at slow_cold and gear damps the
+  * ring. The peak is taken from the start of the run, so that a rise on the supply's return edge
+  * counts.
+  let window_end = $event_end + $climb
+  set window_end = "$&window_end"
+  option method=trap
+  tran 20n $window_end 0 20n
   let peak = vecmax(v(out))
+  let outside = abs(v(out) - $final_out) gt 0.01*$final_out
+  let last_outside = vecmax(outside*time)
+  let after = time ge $event_end
+  let low_after = vecmin(v(out)*after + (1 - after)*$final_out)
+  let handover = v(out)[length(time) - 1]
+  set peak_event = "$&peak"
+  set outside_event = "$&last_outside"
+  set low_event = "$&low_after"
+  set handover_event = "$&handover"
+  destroy all
+
+  * long recovery at the coarse step, read only after the capped window
+  option method=gear
+  tran 0.2u $stop
+  let late = time gt $window_end
+  let peak = vecmax(v(out)*late + (1 - late)*$final_out)
+  let outside = abs(v(out) - $final_out) gt 0.01*$final_out
+  let last_outside = vecmax(outside*late*time)
+  let low_after = vecmin(v(out)*late + (1 - late)*$final_out)
+  let handover = v(out)[length(time) - mean(late)*length(time)]
+  set peak_late = "$&peak"
+  set outside_late = "$&last_outside"
+  set low_late = "$&low_after"
+  set handover_late = "$&handover"
+
+  * both runs must agree where the coarse one takes over
+  * A capped window too short for the climb back leaves a ring that the coarse step damps.
+  let handover_gap = abs($handover_late - $handover_event)/$final_out*100
+  if handover_gap gt 0.1
+    set case_live = 0
+    set live = 0
+  end
+
+  * largest overshoot above the final value, at least the final value so that no overshoot prints zero
+  let peak = $peak_event
+  if $peak_late gt peak
+    let peak = $peak_late
+  end
   if peak lt $final_out
     let peak = $final_out
   end
   let overshoot = (peak - $final_out)/$final_out*100
 
   * last time outside 1% of the final value, after the event
-  let outside = abs(v(out) - $final_out) gt 0.01*$final_out
-  let last_outside = vecmax(outside*time)
+  let last_outside = $outside_event
+  if $outside_late gt last_outside
+    let last_outside = $outside_late
+  end
   if last_outside lt $event_end
     let last_outside = $event_end
   end
   let recover = (last_outside - $event_end)*1e6
 
   * largest undershoot once the supply is back or the short released
-  let after = time ge $event_end
-  let low_after = vecmin(v(out)*after + (1 - after)*$final_out)
+  let low_after = $low_event
+  if $low_late lt low_after
+    let low_after = $low_late
+  end
   let undershoot = ($final_out - low_after)/$final_out*100
   if undershoot lt 0
     let undershoot = 0
   end
-  echo "case $case: peak $&peak V, overshoot $&overshoot %, recovery $&recover us, undershoot $&undershoot %"
+  echo "case $case: peak $&peak V, overshoot $&overshoot %, recovery $&recover us, undershoot $&undershoot %, hand-over gap $&handover_gap %"
 
   * case figures, only with a live circuit at the final point
   if $case_live
@@ -133,6 +182,9 @@ foreach index 1 2 3 4 5 6
   if undershoot gt $undershoot_worst
     set undershoot_worst = "$&undershoot"
   end
+
+  * free the case's runs
+  destroy all
 end
 
 * worst figures, only with a live circuit at every final point

@@ -100,6 +100,35 @@ class-AB stage has no units that drive out regardless of the loop, and its overs
 tt, 0.87% at slow_cold and 0.29% at fast_hot (`signoff sim signoff/vref.toml brownout`, each corner, before the
 Miller and filter capacitors were redrawn in 30 um squares).
 
+The brown-out bench read these figures at a 0.2 us step with gear integration. A copy of its deck with the step
+capped at 20 ns over the whole run, run by hand at slow_cold on the redrawn core, gave overshoots of 2.06, 2.31,
+2.26 and 2.10% for the dips to 0, 0.3, 0.5 and 0.9 V, where the bench read 0.76 to 0.91%. The peak does not
+come at the supply's return. out climbs back for about 150 us and then rings near 0.6 MHz, the class-AB stage's
+resonance with 50 pF (the design review, finding 30), and the peak falls on the first cycles of that ring, 167
+to 187 us after the supply is back. The coarse gear step damped the ring. In the same copy, breakpoints every
+20 ns from the start of the dip to 10 us after the return, at the coarse step elsewhere, left the dip to 0.3 V
+at 0.92%, so the error lies in the ring and not at the supply's edges. At the same dip, a 40 ns cap gave 2.26%
+with gear and 2.29% with trapezoidal integration, and a 100 ns cap 1.89%.
+
+The bench now runs each case twice. The event and the climb back, up to 400 us after the supply is back or the
+short released, run as one transient with the step capped at 20 ns and trapezoidal integration. The whole
+900 us then runs again at the 0.2 us step with gear, and only its part after that window is read. Where the
+coarse run takes over, both must agree within 0.1% of the final value, or the case prints nan. With the window
+cut to 100 us, the dip to 0.3 V at slow_cold showed a gap of 0.73% and printed nan. The new bench (`signoff sim
+signoff/vref.toml brownout --corner slow_cold -j 2`, and the same at tt and fast_hot) gives:
+
+| Corner | Overshoot, worst case | Recovery, worst case | Undershoot after the event, worst case | CPU time |
+|---|---|---|---|---|
+| tt | 0.31% (dip to 0.3 V) | 138.1 us (short) | 93.9% (short) | 175 to 428 s |
+| slow_cold | 2.32% (dip to 0.3 V) | 243.3 us (dip to 0 V) | 93.4% (dip to 0 V) | 187 to 213 s |
+| fast_hot | 0.59% (dip to 0 V) | 108.1 us (short) | 94.7% (short) | 178 to 181 s |
+
+The old bench took 34 to 36 s of CPU time per corner. The CPU times are for the whole bench at one corner, in
+two runs each on a machine shared with other simulations, which is why tt spans so wide. At slow_cold the dips to
+0, 0.3, 0.5 and 0.9 V overshoot 2.07, 2.32, 2.27 and 2.11%, so brownout_overshoot fails there and stands in
+signoff/pending. The output stage's repair of its resonance is judged against it. The dip to 1.2 V overshoots
+0.05% and the short none.
+
 ## Start-up pull-up current once the bias runs
 
 The start-up bench (`signoff sim signoff/vref.toml startup --corner fast_hot`) on commit cf6c3a4 gave 70.3 nA from
