@@ -100,6 +100,35 @@ class-AB stage has no units that drive out regardless of the loop, and its overs
 tt, 0.87% at slow_cold and 0.29% at fast_hot (`signoff sim signoff/vref.toml brownout`, each corner, before the
 Miller and filter capacitors were redrawn in 30 um squares).
 
+The brown-out bench read these figures at a 0.2 us step with gear integration. A copy of its deck with the step
+capped at 20 ns over the whole run, run by hand at slow_cold on the redrawn core, gave overshoots of 2.06, 2.31,
+2.26 and 2.10% for the dips to 0, 0.3, 0.5 and 0.9 V, where the bench read 0.76 to 0.91%. The peak does not
+come at the supply's return. out climbs back for about 150 us and then rings near 0.6 MHz, the class-AB stage's
+resonance with 50 pF (the design review, finding 30), and the peak falls on the first cycles of that ring, 167
+to 187 us after the supply is back. The coarse gear step damped the ring. In the same copy, breakpoints every
+20 ns from the start of the dip to 10 us after the return, at the coarse step elsewhere, left the dip to 0.3 V
+at 0.92%, so the error lies in the ring and not at the supply's edges. At the same dip, a 40 ns cap gave 2.26%
+with gear and 2.29% with trapezoidal integration, and a 100 ns cap 1.89%.
+
+The bench now runs each case twice. The event and the climb back, up to 400 us after the supply is back or the
+short released, run as one transient with the step capped at 20 ns and trapezoidal integration. The whole
+900 us then runs again at the 0.2 us step with gear, and only its part after that window is read. Where the
+coarse run takes over, both must agree within 0.1% of the final value, or the case prints nan. With the window
+cut to 100 us, the dip to 0.3 V at slow_cold showed a gap of 0.73% and printed nan. The new bench (`signoff sim
+signoff/vref.toml brownout --corner slow_cold -j 2`, and the same at tt and fast_hot) gives:
+
+| Corner | Overshoot, worst case | Recovery, worst case | Undershoot after the event, worst case | CPU time |
+|---|---|---|---|---|
+| tt | 0.31% (dip to 0.3 V) | 138.1 us (short) | 93.9% (short) | 175 to 428 s |
+| slow_cold | 2.32% (dip to 0.3 V) | 243.3 us (dip to 0 V) | 93.4% (dip to 0 V) | 187 to 213 s |
+| fast_hot | 0.59% (dip to 0 V) | 108.1 us (short) | 94.7% (short) | 178 to 181 s |
+
+The old bench took 34 to 36 s of CPU time per corner. The CPU times are for the whole bench at one corner, in
+two runs each on a machine shared with other simulations, which is why tt spans so wide. At slow_cold the dips to
+0, 0.3, 0.5 and 0.9 V overshoot 2.07, 2.32, 2.27 and 2.11%, so brownout_overshoot fails there and stands in
+signoff/pending. The output stage's repair of its resonance is judged against it. The dip to 1.2 V overshoots
+0.05% and the short none.
+
 ## Start-up pull-up current once the bias runs
 
 The start-up bench (`signoff sim signoff/vref.toml startup --corner fast_hot`) on commit cf6c3a4 gave 70.3 nA from
@@ -126,6 +155,18 @@ model bench run) against 3.8 mV from 30 transistor samples. The core's feeds (pf
 in moderate inversion, where the model core run's replica of one feed unit gives a gm/Id of 8.7 /V against about
 28 /V in weak inversion. The core run now measures gm/Id on a replica of each device kind at its branch current,
 and the buffer run on the buffer's own input devices, and the model gives 3.87 mV.
+
+The budget then still left out the class-AB control's feed XPfeed and its copy XPfeed_copy. XPfeed's current
+ends in drive and the copy's is mirrored out of it, so their mismatch is taken up by the input pair. The model
+now has a term for each (buffer_feed and buffer_feed_copy), with the sizes read from the vref_buffer netlist
+that the bench simulates and the gm of each device from the buffer run. An operating point of the whole circuit
+at tt and code 32, run by hand on the model bench's whole-circuit deck with 1 mV in series with each gate, moved
+out by +0.571 mV for XPfeed and -0.554 mV for XPfeed_copy, where the model gives 0.547 mV each way. On the redrawn core,
+`signoff sim signoff/vref.toml model --corner tt` and `python3 model/vref_model.py` on its parameters give an
+untrimmed sigma of 4.59 mV (4.39 mV without the two terms), against 3.83 mV from 30 transistor samples in
+`signoff sim signoff/vref.toml trim --corner tt -j 2`. The core's feeds now run a few UT into saturation, where
+their gm/Id is about 7% under the saturated replica's (8.12 against 8.69 /V at tt), so the nmos_feed and
+pmos_feed terms read somewhat high.
 
 ## Class-AB output stage, first three forms
 
@@ -201,6 +242,48 @@ over the box, against 0.8007 to 0.8018 V from the same command on the drawn core
 fast_hot reads 0.8111 V over 30 samples, against 0.8052 V in the CI run with the drawn core extracted, still inside
 0.828 V. The divider tap b would have to be fitted again with the new reference. Both changes lie in the drawn
 core, so they wait for the core to be drawn again.
+
+The core is now drawn with the pfet_01v8_lvt W1 L16 diode. On its quarter-unit sink the diode left the feeds
+4.3 to 5.2 UT of drain voltage, and they lost 17% of their current (191 against 231 nA at tt and 27 C, in an
+operating point run by hand on the deck of the record run below). The pfet_01v8 follower carries what the ptop
+feeds leave after the psum sink and the divider, so it lost about a third of its current, and the slopes of
+nsum and dVP both steepened. b = 0.2 then no longer cancelled them, and the core noise rose with the lower
+currents. Each row of the table is a record run (`signoff sim design/vref_design.toml core core_flicker
+--schematic --corner tt,slow_cold,fast_hot`), and the output noise is `signoff sim signoff/vref.toml noise
+--corner tt --schematic` on the same cells.
+
+| Core | nsum / dVP slope at tt (uV/K) | b for a flat vcore, tt / slow_cold / fast_hot | vcore box coefficient at b = 0.2 (ppm/C) | Noise at vcore, tt (uVrms) | Output noise, tt (uVrms) |
+|---|---|---|---|---|---|
+| pfet_01v8 W16 L1 reference, quarter-unit sink (the core before) | -16.7 / +84.8 | 0.197 / 0.198 / 0.202 | 8.1 / 1.6 / 13.3 | 13.2 | 65.5 |
+| pfet_01v8_lvt W1 L16 reference, quarter-unit sink | -35.6 / +121.6 | 0.293 / 0.282 / 0.307 | 46.7 / 39.2 / 55.3 | 15.0 | not run |
+| the same with three follower units | -34.7 / +167.4 | 0.207 / 0.192 / 0.223 | 13.5 / 7.6 / 25.4 | 15.4 | 69.0 |
+| half-unit sink, four follower units of W = 3.6 (drawn) | -25.3 / +126.3 | 0.200 / 0.183 / 0.213 | 10.8 / 10.1 / 19.4 | 13.6 | 66.2 |
+
+Refitting b alone would have put vcore near 0.28 V at tt and 0.31 V at fast_hot, above the vcore window, and
+needed a G0 near 2.85. Three follower units restored the slopes but left the output noise 1 uVrms under the
+70 uVrms row. The half-unit sink gives the diode sixteen times the cascodes' current density, so the feeds get
+6.3 UT or more and most of their current back, and the narrower follower then sets the dVP slope for b = 0.2.
+Scratch decks of the core on its bias, outside the project's benches, tried other knobs on the quarter-unit
+sink. A 200 um divider unit also flattened vcore, but its source impedance with the 85 pF filter would have taken
+the filter's time constant to about 27 us, past the plan's 20 us. Sixteen nsum followers did too, but they widen
+the NMOS pair into the pfet column.
+
+`signoff sim signoff/vref.toml trim --corner tt -j 2`, and the same at slow_cold and fast_hot, with 30 samples
+and the redrawn core extracted, gave the ptop cascodes at least 9.49 UT at tt, 10.06 UT at slow_cold and 8.53 UT
+at fast_hot (sample 11, -40 C), and the nsum sink at least 4.95, 4.67 and 5.25 UT. The trimmed output spans
+0.7965 to 0.8064 V at tt, 0.7961 to 0.8068 V at slow_cold and 0.7968 to 0.8065 V at fast_hot (mean - 3 sigma of
+the lowest to mean + 3 sigma of the highest). ptop_cascode_headroom is met and is no longer in signoff/pending.
+
+## Drain room of XNcontrol
+
+The trim bench now also reads, for each sample, the least drain-source voltage of the class-AB control's
+XNcontrol over its temperature and supply box, from the voltages of control_cascode and drive, so that the
+reading still works once the buffer is extracted. `signoff sim signoff/vref.toml trim --corner tt -j 2`, and the
+same at slow_cold and fast_hot, with 30 samples and the redrawn core, gave 3.24 UT at tt, 3.16 UT at slow_cold
+and 3.32 UT at fast_hot, sample 9 each time, against the project's 4 UT (xncontrol_headroom). XNcontrol_cascode
+is ten times XNcontrol's width, which was chosen for about 0.1 V of drain voltage, and a weak-inversion device
+needs about 4 UT to saturate. The stage and control devices are to be resized, which gives the drain its room,
+and the row stands in signoff/pending until then.
 
 ## Planted compensation fault no longer caught
 
