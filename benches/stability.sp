@@ -1,4 +1,4 @@
-* Buffer loop gain, broken for AC only, real bias and ladder
+* Buffer loop gain at its output, real bias, core and ladder
 .param code=32 iload=0 cload=50p
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit3={floor(code/8)-2*floor(code/16)} bit4={floor(code/16)-2*floor(code/32)} bit5={floor(code/32)-2*floor(code/64)}
@@ -9,17 +9,18 @@ Vdd vdd 0 {vdd}
 Xstartup vdd 0 en pbias nbias vref_startup
 Xbias vdd 0 en pbias nbias vref_bias
 Xcore vdd 0 pbias nbias out vcore vref_core
-Xbuffer vdd 0 en pbias vcore inn out vref_buffer
+Xbuffer vdd 0 en pbias vcore fb amplifier vref_buffer
 Xtrim vdd 0 out fb trim0 trim1 trim2 trim3 trim4 trim5 vref_trim
 
 * enable, held high from the supply through 1 kOhm
 Renable vdd en 1k
 
-* loop break
-* The inductor closes the loop at DC only, and the capacitor injects the test signal at inn.
-Lbreak fb inn 1e9
-Cinject inn inject 1
-Vinject inject 0 dc 0 ac 1
+* loop break at the buffer's output
+* Both paths back to the inputs, through the ladder to inn and through the core's rail to inp, start
+* at out. The loop gain is taken from a voltage and a current injection there, which needs no
+* assumption on the impedances on either side.
+Vbreak out amplifier dc 0 ac 1
+Iinject 0 out dc 0 ac 0
 
 * trim pins through 1 kOhm
 Vtrim0 drive0 0 {vdd*bit0}
@@ -48,7 +49,7 @@ Vmonitor monitor_drain 0 {vdd/2}
 set noaskquit
 
 * every code and load inside this load capacitance
-set pm_min = 1000
+echo > loop_cases.txt
 set nmos_min = 1000
 set load_error_max = 0
 set live = 1
@@ -65,6 +66,7 @@ foreach trim 0 32 63
     let typical = v(out)*(1 - 0.0047*($trim - 32))
     let inside = ib ge bias_low and ib le bias_high and typical ge out_low and typical le out_high
     let inside = inside and v(vcore) ge vcore_low and v(vcore) le vcore_high
+    set case_live = "$&inside"
     if inside eq 0
       set live = 0
     end
@@ -86,28 +88,34 @@ foreach trim 0 32 63
         set load_error_max = "$&load_error"
       end
     end
-    ac dec 50 10 1e8
-    let loop_gain = -v(fb)/v(inn)
-    let magnitude_db = db(loop_gain)
-    let phase_deg = 180/pi*cph(loop_gain)
-    meas ac crossing_hz when magnitude_db=0
-    meas ac phase_at_crossing find phase_deg at=crossing_hz
-    let pm = 180 + phase_at_crossing
-    echo "case code $trim load $load: margin $&pm deg at $&crossing_hz Hz"
-    if pm lt $pm_min
-      set pm_min = "$&pm"
-    end
+
+    * loop gain from both injections
+    alter vbreak acmag=1
+    alter iinject acmag=0
+    ac dec 200 10 1e8
+    let voltage_ratio = -v(amplifier)/v(out)
+    set voltage_plot = $curplot
+    alter vbreak acmag=0
+    alter iinject acmag=1
+    ac dec 200 10 1e8
+    let current_ratio = i(vbreak)/(1 - i(vbreak))
+    let voltage_ratio = {$voltage_plot}.voltage_ratio
+    let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+
+    * hand the loop gain to loop_margins.tcl, which reads every crossing
+    set case_file = loop_code{$trim}_load{$load}.txt
+    wrdata $case_file loop_gain
+    echo "$case_file $case_live" >> loop_cases.txt
   end
 end
 
 * figures, only with a live circuit in every case
-let pm_deg = $pm_min
 let sink_min_ua = $nmos_min
 let load_error_pct = $load_error_max
 let ibias_ua = $ib
 let live = $live
 let dead = 1 - live
-foreach name ibias_ua sink_min_ua pm_deg load_error_pct
+foreach name ibias_ua sink_min_ua load_error_pct
   if live
     let value = $name
     echo "$name = $&value"
