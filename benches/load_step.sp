@@ -60,15 +60,15 @@ foreach capacitance 2p 10p 50p
     let low = vecmin(v(out) + 10*(1 - inside_window))
     let ring = (high - low)*1e3
 
-    * live circuit at the end of the run
+    * live circuit at the end of the run, out taken at the middle of its ring
     let last = length(time) - 1
     let bias_end = i(vmonitor)[last]*1e6
-    let out_end = v(out)[last]
+    let out_middle = (high + low)/2
     let vcore_end = v(xdut.vcore)[last]
     let case_live = bias_end ge bias_low and bias_end le bias_high
-    let case_live = case_live and out_end ge out_low and out_end le out_high
+    let case_live = case_live and out_middle ge out_low and out_middle le out_high
     let case_live = case_live and vcore_end ge vcore_low and vcore_end le vcore_high
-    echo "case $capacitance $load: ring $&ring mV peak to peak, out $&out_end V, bias $&bias_end uA"
+    echo "case $capacitance $load: ring $&ring mV peak to peak about $&out_middle V, bias $&bias_end uA"
     if case_live
       echo "ring_{$capacitance}_{$load}_mv = $&ring"
       if ring gt $ring_worst
