@@ -23,10 +23,11 @@ XNhold_out out off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as
 XNhold_inp inp off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input tail
-* three units, 0.72 uA
+* two and a half units, 0.59 uA. The half unit given up pays for the sink's margin at slow_cold
+* and costs about 0.5 uVrms of noise and 2 dB of psrr_1k there.
 XPT1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPT2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * W/L 7.6 for weak inversion gm; 190 um2 for offset
@@ -59,17 +60,28 @@ XPcopy_cascode mirror bias_p feed_copy vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=12.
 * pull-up and XNO in two translinear loops. The pull-up loop is referred to vdd, so supply ripple
 * does not reach the pull-up's gate-source voltage.
 XPfeed gate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 0.12 uA
-XPcontrol drive bias_p gate vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ carries a tenth of the control current, so XNO hardly moves with load
-XNcontrol control_cascode bias_n drive vss sky130_fd_pr__nfet_01v8_lvt L=2 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ six times XNstack2 for XNO near 1.35 uA
-* Cascodes XNcontrol on its own gate line, at ten times its width for about 0.1 V of drain
-* voltage. Without it the drain conductance of XNcontrol, seen at gate with the control's gain of
+XPcontrola drive bias_p control_p1 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=3.78 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 $ three L=2 units in series, W/L 0.63 and 23 um2 for matching; carries a tenth of the control current, so XNO hardly moves with load
+XPcontrolb control_p1 bias_p control_p2 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=3.78 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XPcontrolc control_p2 bias_p gate vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=3.78 nf=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14
+XNcontrola control_cascode bias_n control_n1 vss sky130_fd_pr__nfet_01v8 L=2 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ two L=2 units, W/L 1.65 and 26 um2, 6.6 times XNstack2, for XNO near 1.2 uA at slow_cold; the standard threshold against its lvt cascode gives its drain about 0.2 V
+XNcontrolb control_n1 bias_n drive vss sky130_fd_pr__nfet_01v8 L=2 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
+* Cascodes XNcontrol on its own gate line. Its low threshold against XNcontrol's standard one
+* leaves XNcontrol's drain about 0.2 V; an lvt XNcontrol left it near 0.1 V, about 3 UT. Without it the drain conductance of XNcontrol, seen at gate with the control's gain of
 * about twelve, loads drive and costs first-stage gain and line sensitivity.
 XNcontrol_cascode gate bias_n control_cascode vss sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * control bias, n side
-XPfeed_n bias_n pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of a unit
-XNstack2 bias_n bias_n stack_n vss sky130_fd_pr__nfet_01v8_lvt L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XNcontrol's kind and length
-XNstack1 stack_n stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XNO's kind and length, carries both feeds
+XPfeed_na bias_n pbias feed_n1 vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of a unit, two L=16 units, 32 um2
+XPfeed_nb feed_n1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNstack2a bias_n bias_n stack2_n1 vss sky130_fd_pr__nfet_01v8 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ XNcontrol's kind and unit length, five units, W/L 0.25 and 25 um2
+XNstack2b stack2_n1 bias_n stack2_n2 vss sky130_fd_pr__nfet_01v8 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNstack2c stack2_n2 bias_n stack2_n3 vss sky130_fd_pr__nfet_01v8 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNstack2d stack2_n3 bias_n stack2_n4 vss sky130_fd_pr__nfet_01v8 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNstack2e stack2_n4 bias_n stack_n vss sky130_fd_pr__nfet_01v8 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNstack1a stack_n stack_n stack1_n1 vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XNO's kind and unit length, four units, W/L 0.125 and 32 um2, carries both feeds
+XNstack1b stack1_n1 stack_n stack1_n2 vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNstack1c stack1_n2 stack_n stack1_n3 vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNstack1d stack1_n3 stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 13 pF, filters the stack's noise
 * Noise on bias_n moves gate by the control's gain and lands at out unfiltered above the loop's
 * crossing.
@@ -87,14 +99,30 @@ XCbias_n7 bias_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * capacitor and out would sit a few percent off for that long. XNcharge charges bias_n at once
 * while it lies more than about 70 mV below its level. Once bias_n is there, XNdetect passes
 * XPdetect's current into stack_n and holds charge below bias_n, which turns XNcharge off.
-XPdetect charge pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 20 nA
-XNdetect charge bias_n stack_n vss sky130_fd_pr__nfet_01v8_lvt L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XNstack2, sinks three times XPdetect at bias_n's level
+XPdetecta charge pbias detect_p1 vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 20 nA, two L=20 units, 34 um2
+XPdetectb detect_p1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNdetecta charge bias_n detect_n1 vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twice XNstack2, sinks about three times XPdetect at bias_n's level
+XNdetectb detect_n1 bias_n detect_n2 vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNdetectc detect_n2 bias_n detect_n3 vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNdetectd detect_n3 bias_n detect_n4 vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNdetecte detect_n4 bias_n stack_n vss sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNcharge vdd charge bias_n vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so it lifts bias_n close to its level at slow_cold
 
 * control bias, p side
-XNsink_p bias_p stack_n vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 34 nA, two thirds of XNstack1
-XPstack1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ XPO's kind and length
-XPstack2 bias_p bias_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ XPcontrol's kind and length
+XNsink_pa bias_p stack_n sink_p1 vss sky130_fd_pr__nfet_01v8 L=4 W=1.33 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ about 34 nA, two thirds of XNstack1, 21 um2
+XNsink_pb sink_p1 stack_n sink_p2 vss sky130_fd_pr__nfet_01v8 L=4 W=1.33 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XNsink_pc sink_p2 stack_n sink_p3 vss sky130_fd_pr__nfet_01v8 L=4 W=1.33 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XNsink_pd sink_p3 stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.33 nf=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XPstack1a stack_p stack_p stack1_p1 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ XPO's kind and unit length, five units, W/L 0.21 and 21 um2
+XPstack1b stack1_p1 stack_p stack1_p2 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XPstack1c stack1_p2 stack_p stack1_p3 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XPstack1d stack1_p3 stack_p stack1_p4 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XPstack1e stack1_p4 stack_p vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XPstack2a bias_p bias_p stack2_p1 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ XPcontrol's kind and unit length, five units, W/L 0.25 and 25 um2
+XPstack2b stack2_p1 bias_p stack2_p2 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPstack2c stack2_p2 bias_p stack2_p3 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPstack2d stack2_p3 bias_p stack2_p4 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPstack2e stack2_p4 bias_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage
 * Idles near 3.4 uA, the ladder, the core follower on rail and XNO's 1.35 uA. L = 2 halves the
@@ -109,10 +137,25 @@ XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.65 nf=1 ad=1.929 as=1.929 
 * Without it the first stage pulls drive low, gate collapses onto drive, and the Miller capacitor
 * winds up while the pull-up charges out with the loop open. The limit is off at every code with
 * up to 5 uA of load.
-XPsense limit gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a 140th of XPO
-XNlimit limit stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice XNstack1
+XPsense limit gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a 190th of XPO
+XNlimita limit stack_n limit_n1 vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice XNstack1
+XNlimitb limit_n1 stack_n limit_n2 vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNlimitc limit_n2 stack_n limit_n3 vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNlimitd limit_n3 stack_n vss vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNgate_limit vdd limit gate vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts gate when the supply returns faster than pbias
 XNclamp vdd limit drive vss sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small, still sources the whole tail into drive
+
+* pull-up gate damping
+* XPcontrol carries about 15 nA, so on its own the gate is a high impedance that turns the pull-up
+* into an inductance ringing with the load near 0.65 to 2.5 MHz. The series R-C to vdd holds the
+* gate near 16 kOhm at those frequencies with no DC current, and keeps the gate referred to vdd,
+* so supply ripple does not reach the pull-up's gate-source voltage.
+XRdamp gate damp vss sky130_fd_pr__res_high_po w=0.35 l=16
+* about 7.2 pF in 30 um squares
+XCdamp1 damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp2 damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp3 damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdamp4 damp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * compensation
 * zero 8x above crossing
@@ -190,6 +233,7 @@ Cwire_tail tail vss 5f
 Cwire_mirror mirror vss 3f
 Cwire_drive drive vss 5f
 Cwire_gate gate vss 5f
+Cwire_damp damp vss 2f
 Cwire_source1 source1 vss 2f
 Cwire_source2 source2 vss 2f
 Cwire_feed_copy feed_copy vss 2f
