@@ -24,12 +24,14 @@ end
 
 * event timing, in seconds
 * Every case starts 20 us after a settled start and ends once the supply is back or the short
-* is released, and 800 us are left after that for the recovery. The event and the climb back,
-* up to 400 us after the event, run as their own transient with the step capped at 20 ns, and
-* the whole run again at the coarse step gives the rest.
+* is released, and 800 us are left after that for the recovery. The event and the climb back
+* run as their own transient with the step capped at 20 ns, and the whole run again at the coarse
+* step gives the rest. A dip to 0.9 V or less restarts the part, whose climb back takes up to about
+* 250 us at slow_cold; a 1.2 V dip keeps the bias and recovers within about 60 us, the short
+* within about 180 us. A window that ends before the climb is over fails the hand-over check below.
 set dip_end = 90e-6
 set short_end = 71e-6
-set climb = 400e-6
+set climbs = ( 300e-6 300e-6 300e-6 300e-6 150e-6 250e-6 )
 set stop = 900e-6
 
 * keep only the vectors that the figures read
@@ -51,6 +53,7 @@ set live = 1
 foreach index 1 2 3 4 5 6
   set case = $cases[$index]
   set low = $lows[$index]
+  set climb = $climbs[$index]
 
   * supply, trim pins and short for this case
   * The trim pins and en follow the supply, as they would from logic on the same rail.
@@ -89,9 +92,9 @@ foreach index 1 2 3 4 5 6
   echo "case $case: final out $final_out V, bias $&final_bias_ua uA, live $case_live"
 
   * event and climb back, step capped at 20 ns
-  * Trapezoidal, because out rings near 0.6 MHz on the climb back at slow_cold and gear damps the
-  * ring. The peak is taken from the start of the run, so that a rise on the supply's return edge
-  * counts.
+  * Trapezoidal, because gear damps a ring; before its gate was damped, the output stage rang near
+  * 0.6 MHz here at slow_cold. The peak is taken from the start of the run, so that a rise on the
+  * supply's return edge counts.
   let window_end = $event_end + $climb
   set window_end = "$&window_end"
   option method=trap

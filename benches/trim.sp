@@ -24,13 +24,16 @@ set bias = "$&ibias_ua"
 set live = "$&live"
 
 * successive approximation, the output rises with the code
+* Each trial sets the trim pins' sources to the code's bits at 1.8 V and solves from the last
+* point, since a reset per trial doubled the bench's time for the same code.
 set code = 0
 foreach bit 32 16 8 4 2 1
   let trial = $code + $bit
   set trial = "$&trial"
-  alterparam code=$trial
-  reset
-  option temp=27
+  foreach pin 0 1 2 3 4 5
+    let level = 1.8*(floor($trial/2^$pin) - 2*floor($trial/2^($pin + 1)))
+    alter @vtrim{$pin}[dc] = level
+  end
   op
   let low = v(out) lt 0.8
   if low
@@ -39,18 +42,20 @@ foreach bit 32 16 8 4 2 1
 end
 
 * keep the neighbour that lands closer to 0.8 V
-alterparam code=$code
-reset
-option temp=27
+foreach pin 0 1 2 3 4 5
+  let level = 1.8*(floor($code/2^$pin) - 2*floor($code/2^($pin + 1)))
+  alter @vtrim{$pin}[dc] = level
+end
 op
 let below = 0.8 - v(out)
 set below = "$&below"
 let next = $code + 1
 if next lt 64
   set next = "$&next"
-  alterparam code=$next
-  reset
-  option temp=27
+  foreach pin 0 1 2 3 4 5
+    let level = 1.8*(floor($next/2^$pin) - 2*floor($next/2^($pin + 1)))
+    alter @vtrim{$pin}[dc] = level
+  end
   op
   let above = v(out) - 0.8
   if above lt $below
