@@ -24,7 +24,7 @@ trim:
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_high,ss_cold_rc_low,ff_hot_rc_high
 crossings: layout
-	signoff sim design/vref_design.toml startup iq core stability vout --corner $(CROSSINGS) \
+	signoff sim design/vref_design.toml startup iq core stability vout enable --corner $(CROSSINGS) \
 		--out build/signoff/crossings
 
 # the core record's flicker table, on the schematic
