@@ -60,10 +60,11 @@ let trim_vdd_v = v(vdd)
 set trim_temp = "$&trim_temp_c"
 set trim_vdd = "$&trim_vdd_v"
 
-* sweep the supply from zero at the trim point
-* Only Vdd is swept. The trim drives and the monitor's supply stay at their 1.8 V levels, so a high
+* sweep the supply down from 1.98 V to zero at the trim point
+* Each point starts from the one above it. Swept up from zero, one point at 0.24 V held the
+* solution of 1.8 V at fast_hot (out 0.10 V) and failed the live check. Only Vdd is swept. The trim drives and the monitor's supply stay at their 1.8 V levels, so a high
 * pin sits above vdd below 1.8 V, which only drives its inverter's nfet harder.
-dc vdd 0 1.98 0.01
+dc vdd 1.98 0 -0.01
 let supply_v = v(vdd)
 let out_v = v(out)
 let bias_ua = i(vmonitor)*1e6
@@ -88,7 +89,7 @@ foreach end 0 63
   reset
   option temp=27
   op
-  dc vdd 0 1.98 0.01
+  dc vdd 1.98 0 -0.01
   let out_end = v(out)
   meas dc out_end_1v8 find v(out) at=1.8
   let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
