@@ -66,8 +66,9 @@ XPcontrolc control_p2 bias_p gate vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=3.78 nf=
 XNcontrola control_cascode bias_n control_n1 vss sky130_fd_pr__nfet_01v8 L=2 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ two L=2 units, W/L 1.65 and 26 um2, 6.6 times XNstack2, for XNO near 1.2 uA at slow_cold; the standard threshold against its lvt cascode gives its drain about 0.2 V
 XNcontrolb control_n1 bias_n drive vss sky130_fd_pr__nfet_01v8 L=2 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78
 * Cascodes XNcontrol on its own gate line. Its low threshold against XNcontrol's standard one
-* leaves XNcontrol's drain about 0.2 V; an lvt XNcontrol left it near 0.1 V, about 3 UT. Without it the drain conductance of XNcontrol, seen at gate with the control's gain of
-* about twelve, loads drive and costs first-stage gain and line sensitivity.
+* leaves XNcontrol's drain about 0.2 V; an lvt XNcontrol left it near 0.1 V, about 3 UT. Without
+* the cascode the drain conductance of XNcontrol, seen at gate with the control's gain of about
+* twelve, loads drive and costs first-stage gain and line sensitivity.
 XNcontrol_cascode gate bias_n control_cascode vss sky130_fd_pr__nfet_01v8_lvt L=1 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * control bias, n side
@@ -125,10 +126,10 @@ XPstack2d stack2_p3 bias_p stack2_p4 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 n
 XPstack2e stack2_p4 bias_p stack_p vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * output stage
-* Idles near 3.4 uA, the ladder, the core follower on rail and XNO's 1.35 uA. L = 2 halves the
+* Idles near 3.6 uA at tt, the ladder, the core follower on rail and XNO's 1.5 uA. L = 2 halves the
 * drain conductance against L = 1, so gate moves less with the supply.
 XPO out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 1.35 uA at tt and 1.1 uA at slow_cold with 1 uA of load
+* about 1.5 uA at tt and 1.15 uA at slow_cold with 1 uA of load, set by XNcontrol's width
 XNO out drive vss vss sky130_fd_pr__nfet_01v8 L=4 W=6.65 nf=1 ad=1.929 as=1.929 pd=13.88 ps=13.88
 
 * pull-up limit
