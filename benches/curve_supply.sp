@@ -102,11 +102,13 @@ end
 wrdata curve_supply.txt supply_v out_v bias_ua vcore_v out_code0_v out_code63_v
 
 * live circuit over the supply range
-* Points below 1.62 V are lifted into every window, so that only the supply range is judged.
+* Points below 1.62 V are replaced by each window's lower edge, so that only the supply range is
+* judged. Lifting them by that edge instead failed the check on out at 0 V, which the sweep down
+* leaves a few picovolts below zero.
 let below = supply_v lt 1.619
-let live = vecmin(bias_ua + below*bias_low) ge bias_low and vecmax(bias_ua*(1 - below)) le bias_high
-let live = live and vecmin(out_v + below*out_low) ge out_low and vecmax(out_v*(1 - below)) le out_high
-let live = live and vecmin(vcore_v + below*vcore_low) ge vcore_low and vecmax(vcore_v*(1 - below)) le vcore_high
+let live = vecmin(bias_ua*(1 - below) + below*bias_low) ge bias_low and vecmax(bias_ua*(1 - below)) le bias_high
+let live = live and vecmin(out_v*(1 - below) + below*out_low) ge out_low and vecmax(out_v*(1 - below)) le out_high
+let live = live and vecmin(vcore_v*(1 - below) + below*vcore_low) ge vcore_low and vecmax(vcore_v*(1 - below)) le vcore_high
 
 * figures, only with a live circuit over the supply range
 let ibias_ua = bias_1v8*1e6
