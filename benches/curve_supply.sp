@@ -60,12 +60,15 @@ let trim_vdd_v = v(vdd)
 set trim_temp = "$&trim_temp_c"
 set trim_vdd = "$&trim_vdd_v"
 
-* sweep the supply down from 1.98 V to zero at the trim point
-* Each point starts from the one above it. Swept up from zero, one point at 0.24 V held the
-* solution of 1.8 V at fast_hot (out 0.10 V) and failed the live check. Only Vdd is swept. The trim drives and the monitor's supply stay at their 1.8 V levels, so a high
-* pin sits above vdd below 1.8 V, which only drives its inverter's nfet harder.
-dc vdd 1.98 0 -0.01
+* sweep the supply down from 1.98 V to 0.8 V at the trim point
+* Below about 0.4 V the solver steps its sources to converge and some points keep v(vdd) at
+* 1.8 V (out near 0.1 V at 0.24 to 0.35 V, fast_hot), so the sweep stops at 0.8 V, well below the
+* drop-out near 1.35 V, and every point must hold the supply that the sweep set. Only Vdd is
+* swept. The trim drives and the monitor's supply stay at their 1.8 V levels, so a high pin sits
+* above vdd below 1.8 V, which only drives its inverter's nfet harder.
+dc vdd 1.98 0.8 -0.01
 let supply_v = v(vdd)
+let stale = vecmax(abs(supply_v - (1.98 - 0.01*vector(length(supply_v))))) gt 1e-3
 let out_v = v(out)
 let bias_ua = i(vmonitor)*1e6
 let vcore_v = v(xdut.vcore)
@@ -89,8 +92,9 @@ foreach end 0 63
   reset
   option temp=27
   op
-  dc vdd 1.98 0 -0.01
+  dc vdd 1.98 0.8 -0.01
   let out_end = v(out)
+  let stale_end = vecmax(abs(v(vdd) - (1.98 - 0.01*vector(length(v(vdd)))))) gt 1e-3
   meas dc out_end_1v8 find v(out) at=1.8
   let outside_end = abs(out_end - out_end_1v8) gt 0.01*out_end_1v8
   let dropout_end = vecmax(outside_end*v(vdd))
@@ -98,17 +102,18 @@ foreach end 0 63
   setplot $trimmed_plot
   let out_code{$end}_v = {$end_plot}.out_end
   let dropout_code{$end}_v = {$end_plot}.dropout_end
+  let stale = stale or {$end_plot}.stale_end
 end
 wrdata curve_supply.txt supply_v out_v bias_ua vcore_v out_code0_v out_code63_v
 
 * live circuit over the supply range
 * Points below 1.62 V are replaced by each window's lower edge, so that only the supply range is
-* judged. Lifting them by that edge instead failed the check on out at 0 V, which the sweep down
-* leaves a few picovolts below zero.
+* judged, and a sweep with a point off its supply counts as dead.
 let below = supply_v lt 1.619
 let live = vecmin(bias_ua*(1 - below) + below*bias_low) ge bias_low and vecmax(bias_ua*(1 - below)) le bias_high
 let live = live and vecmin(out_v*(1 - below) + below*out_low) ge out_low and vecmax(out_v*(1 - below)) le out_high
 let live = live and vecmin(vcore_v*(1 - below) + below*vcore_low) ge vcore_low and vecmax(vcore_v*(1 - below)) le vcore_high
+let live = live and not stale
 
 * figures, only with a live circuit over the supply range
 let ibias_ua = bias_1v8*1e6
