@@ -31,7 +31,7 @@ BENCHES = {
         "figures": ["ibias_ua", "trim_code", "trim_temp_c", "trim_vdd_v", "vout_1v62_v", "vout_1v8_v",
                     "vout_1v98_v", "line_mv_per_v", "dropout_v", "dropout_code0_v", "dropout_code63_v"],
         "columns": ["supply_v", "out_v", "bias_ua", "out_code0_v", "out_code63_v"],
-        "rows": 199,
+        "rows": 119,
     },
     "curve_noise": {
         "options": [],
@@ -326,7 +326,7 @@ def plot_supply(pyplot, runs, text, path):
                       label=f"{where}, code {code}, within 1% above {figures[f'dropout_code{code}_v']:.2f} V")
     axis.set_xlabel("Supply (V)")
     axis.set_ylabel("out (V)")
-    axis.set_xlim(0, 1.98)
+    axis.set_xlim(0.8, 1.98)
     axis.set_ylim(bottom=0)
     axis.set_title("Output against supply at 27 C, trimmed code and both ends of the range", fontsize=10)
     axis.legend(fontsize=6, loc="lower right")
