@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan and the specification added one case
 on the start-up bench. The first landing was then reviewed as built, which added findings 11 to 21, and the third landing and the plan's
-section on work beyond the specification added findings 22 to 29. Each finding is listed below with the fix that the design took and the test or run in this
+section on work beyond the specification added findings 22 to 29. The fourth landing (enable pin, class-AB stage, 1.41 um
+ladder), benches run outside the project and a review of the plan's sections on stability and the enable added findings 30
+to 48. Each finding is listed below with the fix that the design took and the test or run in this
 project that covers it. Rows named there are the specification's rows in signoff/vref.limits.toml, judged by
 ``signoff run signoff/vref.toml``.
 
@@ -48,7 +50,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - serious
      - The follower sits in its own p-well on deep n-well, tied to nsum. b, k and G0 come from the stacked core's
        record.
-     - core bench (doc/core_record.md), tempco, and model_output, where the model's vcore = nsum + b dVP from the
+     - core bench (the stacked core record), tempco, and model_output, where the model's vcore = nsum + b dVP from the
        core run agrees with the whole circuit within 0.16 mV at out.
    * - 6
      - The divider and ladder noise lines were below the thermal floor of their resistors.
@@ -121,7 +123,7 @@ project that covers it. Rows named there are the specification's rows in signoff
        the two members of the NMOS pair had unequal well surroundings.
      - moderate
      - Both members sit in p-wells of their own on one deep n-well, interleaved about one centroid with dummy
-       wells (doc/vref_core_layout.md).
+       wells (the drawn core notes).
      - LVS of the drawn core (signoff/vref_core.toml) and the extracted rows.
    * - 16
      - The ten 73 um MIM capacitors exceed the kit generator's 30 um, and the ladder's 220 segments take about
@@ -136,7 +138,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - The core has a port, rail, that carries the follower's drains and its deep n-well, wired to out. With
        the drain on out, the supply rejection at 1 kHz was still 49 dB at slow_cold, set by the feeds' weak
        output resistance near their knee and by the input pair's gate-bulk capacitance to vdd. The bias ratio
-       devices and both core feeds are cascoded, and the input pair is pfet_01v8 in its own well (doc/failures.md).
+       devices and both core feeds are cascoded, and the input pair is pfet_01v8 in its own well (the design failures).
      - psrr, psrr_1k (at least 55 dB) and line_sensitivity (at most 1 mV/V) at every corner.
    * - 18
      - With rail on out, the follower's current comes from the output source, and the output NMOS kept only
@@ -147,7 +149,7 @@ project that covers it. Rows named there are the specification's rows in signoff
    * - 19
      - b was chosen for the follower's old drain voltage, and the box coefficient rose to 30 to 41 ppm/C.
      - moderate
-     - The core was recorded again with rail at 0.8 V, and b, k and G0 chosen again (doc/core_record.md).
+     - The core was recorded again with rail at 0.8 V, and b, k and G0 chosen again (the stacked core record).
      - core bench, tempco at three corners.
    * - 20
      - vcore moves with out, so out = vcore / r no longer holds exactly, and benches that run the core with rail
@@ -161,7 +163,7 @@ project that covers it. Rows named there are the specification's rows in signoff
        extraction does not show.
      - moderate
      - The deep n-well is tied to rail in the layout.
-     - LVS of the drawn core, and doc/vref_core_layout.md states the tie.
+     - LVS of the drawn core, and the drawn core notes state the tie.
    * - 22
      - A supply dip to 0.9 V for 50 us overshot out by 4.07% at slow_cold and then undershot by 19%, and the
        brown-out bench ran only dips to 0, 0.3 and 0.5 V and read the overshoot from the return on.
@@ -185,7 +187,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - nsum_sink_headroom and ptop_cascode_headroom, at least 4 UT, 30 samples at tt, slow_cold and fast_hot.
        In the CI run on a clean clone of commit 5ba8367 the nsum sink kept 4.66 UT and the ptop cascodes had
        1.60 UT (fast_hot, -40 C), so ptop_cascode_headroom is listed in signoff/pending until the core is drawn
-       again (doc/failures.md).
+       again (the design failures).
    * - 25
      - A nanopower variant sharing vref_startup would keep its injector on, since the pull-up at rest carries more
        than a nano bias unit.
@@ -198,7 +200,7 @@ project that covers it. Rows named there are the specification's rows in signoff
      - serious
      - The pull-up is held by a translinear loop through two diodes at vdd, and every gate and control node of
        the stage has its own hold switch. psrr and the en-low current were run on each candidate at tt before the
-       choice (doc/design_notes.md).
+       choice (the design notes).
      - psrr, psrr_1k, line_sensitivity, standby_current_tt and standby_current at every corner, and the planted
        fault startup_chain_not_opened on the en-low current.
    * - 27
@@ -218,4 +220,125 @@ project that covers it. Rows named there are the specification's rows in signoff
        ladder error at 3 sigma.
      - minor
      - The ladder is generated at 1.41 um (scripts/gen_trim.tcl takes the width) with R_total near 0.5 MOhm.
-     - trimmed_high and trimmed_low with 30 samples at every corner (doc/ladder_width.md).
+     - trimmed_high and trimmed_low with 30 samples at every corner (the trim ladder width note).
+
+   * - 30
+     - With a DC sink on out the class-AB stage oscillated, 42 to 86 mV peak to peak with 1 uA on 2 and 10 pF and
+       67 to 195 mV with 5 uA. The pull-up's gate was reached only through XPcontrol.
+     - serious
+     - A series R-C from the pull-up's gate to vdd, 16 kOhm and 7.2 pF, which keeps the gate referred to vdd. A
+       tie from gate to drive and lighter R-C forms were run and dropped (the design failures, class-AB stage
+       rang under DC load).
+     - gain_margin, phase_margin, load_step_ring and psrr_min at every corner: least gain margin 36.8 dB, least
+       phase margin 92.0 degrees, ring at most 0.15 mV, least rejection 26.0 dB (CI run on a clean clone of commit d35b2db). The planted fault
+       gate_damping_removed must fail gain_margin.
+   * - 31
+     - The stability bench read only the first 0 dB crossing and no gain margin.
+     - serious
+     - The bench injects at out by voltage and current and benches/loop_margins.tcl reads the least phase
+       margin over every 0 dB crossing and the least gain margin over every -180 degree crossing, over 2, 10 and
+       50 pF, 0, 1 and 5 uA and codes 0, 32 and 63. Its tests run cases with several crossings, none, and a
+       garbled or missing file.
+     - phase_margin and gain_margin at every corner; tests/test_loop_margins.tcl in make test.
+   * - 32
+     - When en fell, out jumped to 1.18 V at tt and 1.21 V at slow_cold for about 0.8 us.
+     - serious
+     - The disable order: the enable block drops on one inverter ahead of off, the gate and bias_n holds win
+       against the control branch, and a hold empties the vcore filter (the design notes, enable input).
+     - disable_peak on 2 and 50 pF at every corner, at most 0.003% (CI run on a clean clone of commit d35b2db); the planted faults
+       disable_holds_weak and gate_hold_weak.
+   * - 33
+     - disable_fall could not fail and the bench never looked at out after en fell.
+     - serious
+     - disable_fall prints nan when out never gets below 80 mV, and the bench runs on after en falls.
+     - disable_fall at every corner, 1.6 to 2.9 us (CI run on a clean clone of commit d35b2db).
+   * - 34
+     - en was a plain inverter in each block: half on at 0.65 of the supply, up to 176 uA on a slow ramp.
+     - serious
+     - One shared enable block, vref_enable: an RC deglitch and a Schmitt trigger with long devices, thresholds
+       inside 0.3 and 0.7 of the supply at every corner.
+     - partial_low_current, partial_low_output and partial_high_output at every corner, and the slow en ramp's
+       largest supply current printed (48 to 58 uA at a 0.5 us step, which does not resolve it, CI run on a clean clone of commit d35b2db).
+   * - 35
+     - A 0.1 or 0.2 us low pulse on en killed the bias and restarted the part with 16 to 70% of overshoot.
+     - serious
+     - The deglitch of about 1 us and the disable order of finding 32.
+     - pulse_peak after a 0.1 and a 1 us low pulse on 2 and 50 pF at every corner, 0% (CI run on a clean clone of commit d35b2db).
+   * - 36
+     - The translinear stack devices were 1 and 2 um2, so XNO ran from 0.83 to 1.91 uA over 30 samples.
+     - serious
+     - The stack and control devices are series units of 20 um2 or more at the same ratios (the design notes,
+       output stage).
+     - supply_current_samples (6.27 to 6.82 uA over 30 samples at tt) and output_sink_samples (least 1.08 uA at
+       slow_cold over 30 samples), CI run on a clean clone of commit d35b2db.
+   * - 37
+     - With a 20 ns step the brown-out overshoot read 2.09 to 2.39% at slow_cold, where CI's step read 0.93%.
+     - serious
+     - The brown-out bench caps the step at 20 ns over each event and its climb back and checks that the coarse
+       run agrees where it takes over. The damped stage no longer rings on the climb back.
+     - brownout_overshoot at every corner, at most 0.48% at slow_cold (CI run on a clean clone of commit d35b2db).
+   * - 38
+     - The PSRR bench fed en and the trim pins from clean DC sources.
+     - moderate
+     - They follow the supply through 1 kOhm in the PSRR bench.
+     - psrr, psrr_1k and psrr_min at every corner.
+   * - 39
+     - compensation_tenth was retired in a commit message only, though one Miller unit gives about 104 uVrms.
+     - moderate
+     - Planted again, aimed at the noise row, and the retirement written down (the design failures, planted
+       compensation fault no longer caught).
+     - The planted fault compensation_tenth must fail noise.
+   * - 40
+     - The crossings were not rerun for the enable and the class-AB stage.
+     - moderate
+     - Rerun on the repaired circuit, with the enable bench added.
+     - The crossings of the operating ranges, rewritten from that run.
+   * - 41
+     - XNcontrol ran at about 3.3 UT and the core's ptop feeds had no room at fast_hot.
+     - moderate
+     - The core's ptop cascode reference is the pfet_01v8_lvt W1 L16 diode, with the core redrawn. XNcontrol is
+       an nfet_01v8 on its lvt cascode.
+     - ptop_cascode_headroom in vref_core.toml, out of pending, and xncontrol_headroom over 30 samples at every
+       corner, least 6.36 UT (CI run on a clean clone of commit d35b2db).
+   * - 42
+     - The model's budget left out the XPfeed and XPfeed_copy mismatch.
+     - moderate
+     - The model carries both terms, sized from the simulated buffer netlist.
+     - The model's spread against the 30-sample transistors in the datasheet; tests/test_model.py.
+   * - 43
+     - signoff's decks do not check capm.10, and a stacked capacitor needs its m3_2 mirrored and listed outer
+       net first.
+     - serious
+     - Not built yet: only the core is drawn, and it holds no MIM. The check belongs with the drawn blocks.
+     - Not built yet.
+   * - 44
+     - The plan's area assumed MIM at full density; the IP comes to about 84,000 um2.
+     - moderate
+     - Not built yet: the area row belongs with the drawn top.
+     - Not built yet.
+   * - 45
+     - A tie from gate to drive hands the supply ripple to the pull-up near 3 to 4 MHz.
+     - serious
+     - Each candidate was run on psrr, psrr_1k, the least rejection to 10 MHz, noise and the brown-out rows
+       before the choice. The tie gave 2.2 dB of least rejection and 29.2 dB at 10 kHz at slow_cold and was
+       dropped; the R-C to vdd was chosen.
+     - psrr, psrr_1k, psrr_min, noise and brownout_overshoot at every corner on the chosen stage.
+   * - 46
+     - The feeds in the translinear product stayed small, and the sink needed about 0.1 uA more than the budget's
+       headroom.
+     - serious
+     - XPfeed_n and XPdetect are 32 and 34 um2. The sink is near 1.2 uA at slow_cold, paid for by half a unit of
+       the first stage's tail; three attempts with less control current are recorded (the design failures, sink
+       margin against the 6.5 uA row).
+     - output_sink_samples at every corner and supply_current_class_ab, 6.47 uA at tt (CI run on a clean clone of commit d35b2db).
+   * - 47
+     - The ring and peak rows would read at a 0.2 us step.
+     - serious
+     - The load-step bench caps the step at 40 ns over its window, the enable bench at 20 ns around every en
+       edge, the brown-out bench at 20 ns over each event and its climb back.
+     - load_step_ring, the enable rows and brownout_overshoot, and the fault gate_damping_removed.
+   * - 48
+     - The finer steps and the 30-sample rows take CI towards 30 minutes.
+     - serious
+     - .ci/run prints its own time at the end.
+     - CI's time, printed by .ci/run (1155 s in the CI run on a clean clone of commit d35b2db).

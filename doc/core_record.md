@@ -19,7 +19,7 @@ density ratio, so the process corner hardly moves them.
 | least VSD of a ptop cascode, at -40 C (mV) | 209 | 220 | 189 |
 
 These come from operating-point decks of the core on its bias at the corner's process, 1.62 V and -40 to 85 C,
-run by hand on the cells of the record run below. They are not among the project's benches. The trim bench
+run separately on the cells of the record run below. They are not among the project's benches. The trim bench
 reads the cascodes over 30 samples (ptop_cascode_headroom).
 
 All other figures come from `make record`, which runs the core bench and the core_flicker bench on the schematic
@@ -30,7 +30,7 @@ trimmed output holds it. The corner fixes process, supply and passives, and the 
 to 85 C itself. Slopes are the end-point difference over 125 K. Noise is integrated from 100 Hz to 100 kHz at
 vcore and at the corner's own temperature. The flicker table comes from the core_flicker bench, which probes
 devices by instance name and so runs on the schematic only. The drawn core's own figures are in
-doc/vref_core_layout.md.
+the drawn core notes.
 
 ## Operating points
 
@@ -77,7 +77,7 @@ drain voltage, and the pfet_01v8 follower carries what the four ptop feeds leave
 divider. It therefore lost a larger share of its current than any other branch, which raised the PTAT part of
 dVP. The half-unit reference sink gives the feeds back most of their current, and the follower's W/L at 1.8
 times the lvt diode's (W = 3.6 against 4) brings the dVP slope back to five times the nsum slope, so that b stays
-at 0.2 and vcore stays near 0.2428 V. doc/failures.md gives the steps that led here.
+at 0.2 and vcore stays near 0.2428 V. The design failures give the steps that led here.
 
 With rail at out, the follower runs at 0.65 V of drain voltage instead of 1.65 V. The lower drain voltage raised
 its gate-source voltage, and with the old k the nsum slope fell to -10.9 uV/K, which would have needed b near 0.11

@@ -43,48 +43,61 @@ translinear loops. The pull-up's loop runs through two diodes at vdd (XPstack1 a
 gate follows vdd and supply ripple does not reach its gate-source voltage. The sink's loop runs through two
 diodes at vss on bias_n, which a 13 pF filter cleans and a detector charges at once after en rises. A copy of the
 control current enters the mirror, so the first stage sees no offset from it. With no load the pull-up carries
-3.46 uA and XNO 1.35 uA at tt (an operating point of the whole circuit at tt, 1.8 V, 27 C and code 32, run by
-hand on the netlist that the stability bench simulates). A DC load is taken by the pull-up, and XNO keeps its
-current within a few percent.
+3.60 uA and XNO 1.52 uA at tt (an operating point of the whole circuit at tt, 1.8 V, 27 C and code 32, in a
+separate ngspice deck on the iq bench's netlist). A DC load is taken by the pull-up, and XNO keeps its current
+within a few percent.
 
-The plan's other form, a driven pull-up with a fixed sink, was tried three times before the floating control.
-Each candidate ran the psrr and enable benches at tt (`signoff sim signoff/vref.toml psrr --corner tt` and the
-same for enable), and the iq bench for its supply current. Only the chosen netlist was committed. A1 and A2 were
-dropped before the enable bench existed for them, so their en-low current was not measured.
+The pull-up's gate is reached from vdd only through XPcontrol, which carries about 15 nA, so on its own the gate
+is a high impedance and the pull-up behaves as an inductance that rings with the load (the design review,
+finding 30). A series R-C from gate to vdd damps it: 16 kOhm of res_high_po and 7.2 pF of MIM (four 30 um units).
+It draws no DC current and keeps the gate referred to vdd at every frequency, so the supply rejection keeps its
+figures. A tie from gate to drive damped the loop as well but gave back the supply ripple (design failures,
+class-AB stage rang under DC load). The R-C costs about 4 uVrms of noise at tt against the undamped stage.
+
+The devices of the two translinear loops are built from series units of their partner's kind and length, so that
+each pair in a loop shares one unit length while the areas reach 20 um2 or more (finding 36): XPstack1 and
+XPstack2 five L=2 units each, XPcontrol three, XNstack1 four L=4 units, XNstack2 five L=2 units and XNcontrol two,
+XNsink_p four. The feeds in the product, XPfeed_n and XPdetect, are two long units each, 32 and 34 um2. XNcontrol
+is an nfet_01v8 on an lvt cascode, whose threshold difference leaves XNcontrol's drain about 0.17 V; the
+xncontrol_headroom row reads it over 30 samples.
 
 | Candidate | Form | Supply current, uA | psrr_1k, dB | Rejection at 10 kHz, dB | en low, nA | Row missed |
 |---|---|---|---|---|---|---|
 | A1 | mirror load at B = 0.5, Miller capacitor onto the pull-up gate | 6.45 | 28.3 | 9.0 | not measured | psrr_1k, psrr, noise (89.8 uVrms) |
 | A2 | pull-up mirrored from a diode at vdd, Miller capacitor into the diode | 6.29 | 68.9 | 54.4 | not measured | noise (102.4 uVrms) |
 | A3 | fixed sink and fixed pull-up with a load-sensing boost | 6.43 | 75.3 | 51.5 | 0.21 | brown-out to 0.9 V (9.2%), or 5 uA of load at slow_cold (8.5%) |
-| B | floating class-AB control, chosen | 6.45 | 77.9 | 58.1 | 0.15 | none |
+| B | floating class-AB control, chosen | 6.45 | 77.9 | 58.1 | 0.15 | none then; it rang under DC load (finding 30) |
 
-The failures of A1 to A3 are in the design failures. The output_nmos_current row now reads XNO as the sink
-(figure stability.sink_min_ua), which keeps 1.11 uA at slow_cold, code 63 and 1 uA of load. The plan asked for
-1.33 uA at tt, and XNO has 1.35 uA.
+A1 to B were run before the output stage was damped, by `signoff sim signoff/vref.toml psrr --corner tt`, the same
+for enable, and the iq bench for the supply current; only the chosen netlist was committed, and A1 and A2 were
+dropped before the enable bench existed for them. The failures of A1 to A3 are in the design failures.
 
-The drive clamp of the class-A stage became a pull-up limit. A sense device (XPsense) at about a 140th of XPO
-compares the pull-up's current with twice the sink stack's current. Above about 17 uA at tt, which a DC load of
-about 13 uA reaches (a load sweep by hand on the same operating-point netlist), it sources current into drive and
-lifts gate, so the control cannot saturate and the Miller capacitor cannot wind up while out climbs
+The output_nmos_current row reads XNO as the sink (figure stability.sink_min_ua). The plan asked for a sink near
+1.2 uA at slow_cold so that every one of 30 samples stays above 1 uA. XNcontrol's width sets it: W 6.6 gives a
+least of 1.15 uA over the stability bench's cases at slow_cold, and the sink bench's 30 samples at code 63 with
+1 uA of load are in the README's results.
+
+The drive clamp of the class-A stage became a pull-up limit. A sense device (XPsense) at about a 190th of XPO
+compares the pull-up's current with twice the sink stack's current. Above about 17 uA at tt (measured before the control devices were scaled, at the same ratios) it sources current
+into drive and lifts gate, so the control cannot saturate and the Miller capacitor cannot wind up while out climbs
 back from a brown-out. The limit is off at every code with up to 5 uA of load.
 
 ## Supply current
 
-The class-AB stage brings the iq bench to 6.45 uA at tt (CI run on a clean clone of commit 5ba8367), against
-the project's 6.5 uA row and the plan's 6.48 uA budget. The first stage runs at three bias units (0.72 uA). The
-control takes 0.33 uA (both feeds at 0.12 uA, bias_n at 32 nA, bias_p at 34 nA and the detector at 20 nA) and the
-pull-up limit 24 nA. The rest is as the plan budgets it.
+The iq bench gives 6.47 uA at tt against the project's 6.5 uA row (CI run on a clean clone of commit d35b2db). The plan's budget had 0.02 uA of
+headroom and the sink needed about 0.1 uA more for its margin at slow_cold (finding 46). The first stage now runs
+at two and a half bias units (0.61 uA) instead of three, which pays for it; its cost is about 0.5 uVrms of noise
+and 2 dB of psrr_1k at slow_cold. The control takes 0.33 uA (both feeds at 0.12 uA, bias_n at 32 nA, bias_p at
+33 nA and the detector at 21 nA) and the pull-up limit 25 nA. The attempts with less control current are in the
+design failures (sink margin against the 6.5 uA row).
 
 ## Noise budget
 
-The noise bench's contributor split in the CI run on a clean clone of commit 5ba8367 (extracted core) gives, at tt
-and code 32, 48.0 uVrms from the buffer, 35.1 from the core, 21.3 from the bias, 17.5 from the ladder and its
-switches, and 65.5 in all, against the budget's 64 and the project's 70. The largest devices are the class-AB
-control's XNcontrol (18.8 uVrms), the input pair (18.4 uVrms each), the n-side control stack's XNstack1 (16.5) and
-the control feed XPfeed (14.3). Noise on the control's bias nodes moves gate and drive together and reaches out
-above the loop's crossing, which is why bias_n has its 13 pF filter and the Miller capacitor is 28 pF, well above
-what stability needs. At slow_cold the total is 61.2 uVrms.
+The noise bench gives 68.0 uVrms at tt and 63.0 at slow_cold (CI run on a clean clone of commit d35b2db), against the project's 70. The damping R-C
+of the pull-up's gate costs about 4 uVrms of it at tt. Noise on the control's bias nodes moves gate and drive
+together and reaches out above the loop's crossing, which is why bias_n has its 13 pF filter and the Miller
+capacitor is 28 pF, well above what stability needs; with a tenth of it the noise row fails (the planted fault
+compensation_tenth).
 
 ## Bias branch headroom
 
@@ -123,7 +136,7 @@ from off, each by its own switch, and both lines swing from rail to rail. The to
 Benches that place the blocks without the top level (core, core_flicker, stability, model_core, model_buffer)
 place the input cell beside them, with en held high through 1 kOhm as before.
 
-The thresholds below come from a transient of the cell alone, run by hand with ngspice on the header of a
+The thresholds below come from a transient of the cell alone, run separately with ngspice on the header of a
 `signoff sim signoff/vref.toml enable` run at each corner. en was ramped from 0 to the supply and back over
 1 ms each way through 1 kOhm, and then pulsed low for 0.8 to 3 us in 0.1 us steps. The thresholds are
 fractions of the supply.
@@ -142,9 +155,10 @@ When the part turns off, on falls one inverter ahead of off, so the PMOS holds o
 close first. drive, bias_n, out and the vcore filter are then grounded together. XNcontrol still conducts from
 gate to the grounded drive until bias_n has discharged, so the gate hold (pfet_01v8 L=0.5 W=2) and the bias_n
 hold (nfet_01v8 L=0.5 W=1) are larger than the other holds. bias_n falls below 0.1 V 160 ns after off rises at
-slow_cold. Either hold alone at its new size keeps out from rising at the three corners, so the planted fault
-disable_holds_weak returns both to L=1 W=0.42. The hold on the vcore filter (XNhold_inp) is not on the
-architecture's hold list. It makes a restart after a short low pulse start from vcore at zero (design failures).
+slow_cold. On the undamped stage either hold alone at its new size kept out from rising, so the planted fault
+disable_holds_weak returns both to L=1 W=0.42. On the damped stage the gate hold alone back at L=1 W=0.42 lifts
+out by 9.1% on 2 pF at slow_cold, and the planted fault gate_hold_weak does only that. The hold on the vcore
+filter (XNhold_inp) is not on the architecture's hold list. It makes a restart after a short low pulse start from vcore at zero (design failures).
 
 The enable bench gives these figures (`signoff sim signoff/vref.toml enable --corner tt`, and the same at
 slow_cold and fast_hot, on commit 02eab5b). The peaks are above out's highest level in the 5 us before each edge,
@@ -167,5 +181,11 @@ The slow_cold peaks on 2 pF are the output stage's ring with 1 uA of load (the d
 the same deck shows with no edge on en. On 50 pF the peak after a pulse is 0% and after en falls 0.0005% (design
 failures). The largest current
 during the slow ramps is the start-up's own inrush. A clean en edge on a settled part drew 78.3 uA at tt and
-130.3 uA at fast_hot in a deck run by hand before the vcore hold was added, against 78.1 and 130.8 uA from the
+130.3 uA at fast_hot in a separate deck before the vcore hold was added, against 78.1 and 130.8 uA from the
 slow ramp in the same netlist. On commit ec85344 the slow ramp drew 172 uA at tt.
+
+With the output stage damped, the same rows read 0.003%, 0.002% and 0.001% after en falls and 0% after both
+pulses at tt, slow_cold and fast_hot (CI run on a clean clone of commit d35b2db). The enable bench now steps at 0.5 us outside its 20 ns windows,
+which leaves every row within 0.2 us of settling time of the 0.2 us step, but the slow ramp's largest current is
+not resolved there: it read 40.9 uA at 0.2 us and 58.3 uA at 0.5 us at slow_cold (`signoff sim
+signoff/vref.toml enable` on the circuit of commit cc35161, each step).

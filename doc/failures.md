@@ -101,7 +101,7 @@ tt, 0.87% at slow_cold and 0.29% at fast_hot (`signoff sim signoff/vref.toml bro
 Miller and filter capacitors were redrawn in 30 um squares).
 
 The brown-out bench read these figures at a 0.2 us step with gear integration. A copy of its deck with the step
-capped at 20 ns over the whole run, run by hand at slow_cold on the redrawn core, gave overshoots of 2.06, 2.31,
+capped at 20 ns over the whole run, run separately at slow_cold on the redrawn core, gave overshoots of 2.06, 2.31,
 2.26 and 2.10% for the dips to 0, 0.3, 0.5 and 0.9 V, where the bench read 0.76 to 0.91%. The peak does not
 come at the supply's return. out climbs back for about 150 us and then rings near 0.6 MHz, the class-AB stage's
 resonance with 50 pF (the design review, finding 30), and the peak falls on the first cycles of that ring, 167
@@ -129,6 +129,16 @@ two runs each on a machine shared with other simulations, which is why tt spans 
 signoff/pending. The output stage's repair of its resonance is judged against it. The dip to 1.2 V overshoots
 0.05% and the short none.
 
+With the output stage damped (class-AB stage rang under DC load, below), the same bench gave at most 0.48% at
+slow_cold (dip to 1.2 V), 0.30% at tt and 0.15% at fast_hot, in `signoff run signoff/vref.toml` on the circuit
+of commit 77b9643, and the row left signoff/pending. The climb back no longer rings, so each case's window
+now ends when its climb back is over: 300 us after a dip to 0.9 V or less, which restarts the part and climbs for
+up to about 250 us at slow_cold, 150 us after the dip to 1.2 V and 250 us after the short. With 150 us after
+every event, the dip to 0 V at slow_cold showed a gap of 0.20% where the coarse run took over and printed nan.
+With the windows above the figures equal those of the 400 us windows, every gap is at most 0.002%, and the bench
+takes about 360 s of CPU time per corner against about 550 s (`signoff sim signoff/vref.toml brownout` on a copy,
+at the three corners at once).
+
 ## Start-up pull-up current once the bias runs
 
 The start-up bench (`signoff sim signoff/vref.toml startup --corner fast_hot`) on commit cf6c3a4 gave 70.3 nA from
@@ -143,7 +153,7 @@ tt and 0.86 nA at slow_cold, and the injector's gate stays at least 452 mV below
 
 The first model core run, at ngspice's default reltol of 1e-3, read psum 0.48 mV high at 27 C and rail 0.8 V
 against the runs at 0.65 and 0.95 V, so the rail slope came out uneven and vcore about 0.12 mV off, which is
-0.38 mV at out (model_core.sp by hand on the tt header, before the bench existed). The tolerance is relative to
+0.38 mV at out (model_core.sp run separately on the tt header, before the bench existed). The tolerance is relative to
 the node voltage, so a 0.6 V node may sit 0.6 mV from its solution. The model decks now set reltol = 1e-5 and
 vntol = 1e-8, and the same points then lie on a line within 0.03 mV.
 
@@ -160,7 +170,7 @@ The budget then still left out the class-AB control's feed XPfeed and its copy X
 ends in drive and the copy's is mirrored out of it, so their mismatch is taken up by the input pair. The model
 now has a term for each (buffer_feed and buffer_feed_copy), with the sizes read from the vref_buffer netlist
 that the bench simulates and the gm of each device from the buffer run. An operating point of the whole circuit
-at tt and code 32, run by hand on the model bench's whole-circuit deck with 1 mV in series with each gate, moved
+at tt and code 32, run separately on the model bench's whole-circuit deck with 1 mV in series with each gate, moved
 out by +0.571 mV for XPfeed and -0.554 mV for XPfeed_copy, where the model gives 0.547 mV each way. On the redrawn core,
 `signoff sim signoff/vref.toml model --corner tt` and `python3 model/vref_model.py` on its parameters give an
 untrimmed sigma of 4.59 mV (4.39 mV without the two terms), against 3.83 mV from 30 transistor samples in
@@ -190,7 +200,7 @@ a diode at vdd. It drew 6.43 uA and met psrr_1k (75.3 dB), the rejection at 10 k
 every corner (at least 85.8 degrees) and the noise rows (63.5 and 69.5 uVrms at tt and slow_cold with 41 pF of
 Miller capacitance), and drew 0.21 nA with en low. The 0.9 V supply dip overshot by 9.2% at tt, 9.8% at slow_cold
 and 8.7% at fast_hot, because the boost saw the sink's shortfall while the first stage had no headroom and fired
-its whole current into out. A resistor in the boost's source capped it. In a copy of the bench's 0.9 V case run by hand at tt, 19 kOhm
+its whole current into out. A resistor in the boost's source capped it. In a copy of the bench's 0.9 V case run separately at tt, 19 kOhm
 gave 5.8% and 38 kOhm 3.7%, against 9.2% at 4.8 kOhm. At 38 kOhm the boost could not carry 5 uA of load at slow_cold, where out moved 8.46% (stability
 bench, code 63). In the same copy, a larger capacitor on the shortfall node gave 10.7%, and fewer fixed units 8.1%.
 
@@ -206,7 +216,7 @@ class-AB stage was merged, gave the ptop cascodes 3.18 UT at tt and 1.60 UT at f
 samples and always at -40 C, against the project's 4 UT. slow_cold kept 5.72 UT, and the nsum sink at least
 4.66 UT at every corner. The CI run on a clean clone of commit 5ba8367, with the class-AB stage, gave the same
 figures (1.6038 UT at fast_hot, sample 11). An operating point of the nominal part at the fast_hot process and
--40 C, run by hand, gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
+-40 C, run separately, gave the cascode 37 mV and its feed 313 mV at 1.62 V, and the cascode 186 mV at 1.8 V.
 
 The cascodes' gate comes from a wide pfet_01v8 diode at vdd, and their sources sit one pfet_01v8_lvt gate voltage
 above it. The feeds therefore get the difference of the two gate voltages, which the fast process and the cold
@@ -217,7 +227,7 @@ signoff/pending with its best figure until then.
 
 Three cascode references were tried on a copy of the schematic core, outside the committed design, each in place
 of the pfet_01v8 W16 L1 diode. The table gives an operating point of the nominal part at the fast_hot process,
-code 14 and 1.62 V, run by hand on the deck of a `signoff sim signoff/vref.toml trim --corner fast_hot
+code 14 and 1.62 V, run separately on the deck of a `signoff sim signoff/vref.toml trim --corner fast_hot
 --schematic` run with the cells changed:
 
 | Reference | Feed VSD at -40 C | Cascode VSD at -40 C | out at -40 C | Outcome |
@@ -235,7 +245,7 @@ difference, which the process corner moves.
 
 With the W1 L16 diode, `signoff sim signoff/vref.toml trim --corner tt,slow_cold,fast_hot --schematic --samples 0`
 gave the nominal part's ptop cascodes at least 13.5 UT at tt, 13.7 UT at slow_cold and 12.9 UT at fast_hot, and an
-operating point by hand on its slow_cold deck gave the feeds 94 mV (4.7 UT) at -40 C and 1.62 V. With 30 samples
+operating point run separately on its slow_cold deck gave the feeds 94 mV (4.7 UT) at -40 C and 1.62 V. With 30 samples
 at fast_hot (`--corner fast_hot --schematic`) the cascodes kept at least 12.3 UT and the nsum sink 5.3 UT. The
 feeds' lower VSD costs temperature coefficient, though. The nominal trimmed output at tt spans 0.8007 to 0.8053 V
 over the box, against 0.8007 to 0.8018 V from the same command on the drawn core's schematic, and trimmed_high at
@@ -245,7 +255,7 @@ core, so they wait for the core to be drawn again.
 
 The core is now drawn with the pfet_01v8_lvt W1 L16 diode. On its quarter-unit sink the diode left the feeds
 4.3 to 5.2 UT of drain voltage, and they lost 17% of their current (191 against 231 nA at tt and 27 C, in an
-operating point run by hand on the deck of the record run below). The pfet_01v8 follower carries what the ptop
+operating point run separately on the deck of the record run below). The pfet_01v8 follower carries what the ptop
 feeds leave after the psum sink and the divider, so it lost about a third of its current, and the slopes of
 nsum and dVP both steepened. b = 0.2 then no longer cancelled them, and the core noise rose with the lower
 currents. Each row of the table is a record run (`signoff sim design/vref_design.toml core core_flicker
@@ -282,8 +292,10 @@ reading still works once the buffer is extracted. `signoff sim signoff/vref.toml
 same at slow_cold and fast_hot, with 30 samples and the redrawn core, gave 3.24 UT at tt, 3.16 UT at slow_cold
 and 3.32 UT at fast_hot, sample 9 each time, against the project's 4 UT (xncontrol_headroom). XNcontrol_cascode
 is ten times XNcontrol's width, which was chosen for about 0.1 V of drain voltage, and a weak-inversion device
-needs about 4 UT to saturate. The stage and control devices are to be resized, which gives the drain its room,
-and the row stands in signoff/pending until then.
+needs about 4 UT to saturate. The stage and control devices were to be resized, which gives the drain its room,
+and the row stood in signoff/pending until then. XNcontrol is now two nfet_01v8 units of L=2 on its
+nfet_01v8_lvt cascode, and the threshold difference gives it 6.36 UT at the least over 30 samples (slow_cold) and
+6.56 and 6.77 UT at tt and fast_hot, in `signoff run signoff/vref.toml` on the circuit of commit 77b9643.
 
 ## Planted compensation fault no longer caught
 
@@ -295,6 +307,14 @@ and load, and the fault was not caught. The narrow ladder has about an eighteent
 capacitance at fb, and the loop kept its margin on one unit. The fault now ties the Miller units to vss instead of
 out, a wiring slip that leaves the loop uncompensated, and a copy of that clean clone with the patch applied gave
 -61.3 to -26.1 degrees at all nine points of the stability bench.
+
+The first compensation fault, compensation_tenth, cut the Miller capacitor to a tenth and was aimed at the phase
+margin. It was retired with the class-AB stage (commit d394281), and the only record of why was that commit's
+message: one Miller unit kept its margin. That reason was true of the margin (67.5 degrees at tt, the design
+review, finding 39) but left out what the capacitor is for. It is 28 pF, well above what stability needs,
+because the loop's bandwidth sets how much of the class-AB control's noise reaches out, and one unit gives about
+104 uVrms (the same finding). compensation_tenth is planted again, aimed at the noise row: a patch that keeps one
+and a half of the fifteen units. Its figures are in the design review's table.
 
 ## Out rose when en fell
 
@@ -309,17 +329,19 @@ drove out up until bias_n had discharged.
 The three blocks now share one Schmitt input behind a deglitch filter (design notes, enable input), whose on
 line falls one inverter ahead of off, so the PMOS holds close first. With the old hold sizes this still let gate
 fall to 0.12 V and out rise by 67.5% on 50 pF and 90% on 2 pF at slow_cold (a deck of the whole part with en
-dropped at 300 us and a 20 ns step over 299 to 306 us, run by hand on the header of `signoff sim
+dropped at 300 us and a 20 ns step over 299 to 306 us, run separately on the header of `signoff sim
 signoff/vref.toml enable --corner slow_cold`). The gate hold is now pfet_01v8 L=0.5 W=2 and the bias_n hold nfet_01v8 L=0.5 W=1, which empties
 bias_n 160 ns after off rises at slow_cold against 500 ns before, and the same copy gives -0.04% on 50 pF. A gate
 hold at L=0.15 worked as well but leaks 2.5 nA into gate at fast_hot, against 9 fA at L=0.5. Either hold alone
 at its new size keeps out down at slow_cold (-0.03% on 50 pF with the gate hold at L=1 W=0.42), so the planted
 fault weakens both, and `signoff sim signoff/vref.toml enable --corner slow_cold` on a copy with that patch gives
-disable_peak 86.1%.
+disable_peak 86.1%. On the damped stage, the same command on a copy with the gate hold alone back at L=1 W=0.42
+gives disable_peak 9.1% at slow_cold, from the 2 pF case (0.0005% at tt and 0.0001% at fast_hot), so that fault,
+gate_hold_weak, is planted too.
 
 ## Schmitt trigger tripped below 0.3 of the supply at slow_cold
 
-The first Schmitt trigger had a pfet_01v8 p side. A 1 ms ramp of en up and down, run by hand on the cell alone at
+The first Schmitt trigger had a pfet_01v8 p side. A 1 ms ramp of en up and down, run separately on the cell alone at
 each corner, put its falling threshold at 0.26 to 0.32 of the supply at slow_cold for every size tried (feedback
 length 4 to 16, input width 0.42 to 2), against 0.28 to 0.49 at tt and fast_hot. At 1.62 V and -40 C the
 pfet_01v8 threshold leaves the p stack too little gate drive until en is near 0.5 V. A part whose falling
@@ -340,7 +362,7 @@ peak on 2 pF can ring.
 A low pulse just longer than the deglitch filter kills the bias and grounds out, while the 85 pF vcore filter
 keeps its charge. On restart the first stage then sees vcore at its final value and out near zero, and out
 overshoots. In a scan of low pulses of 1.2 to 10 us on 50 pF from a settled start (a deck of the whole part run
-by hand on the header of the enable bench's run, trapezoidal integration and a 20 ns step throughout), pulses of
+separately on the header of the enable bench's run, trapezoidal integration and a 20 ns step throughout), pulses of
 2.6 to 5 us overshot by 1.96 to 2.04% at slow_cold, a 10 us pulse by 1.85%, and pulses of 1.8 to 5 us by at
 most 0.035% at tt. On commit ec85344 a 10 us pulse gave 1.81% at slow_cold (the same deck on that commit's
 cells, gear and a 0.2 us step). The bench's pulse case, 290 us after the supply ramp, read only 0.62%, because
@@ -352,8 +374,66 @@ slow_cold was not traced further.
 ## Glitch rows on 2 pF read the output's ring at slow_cold
 
 `signoff sim signoff/vref.toml enable --corner slow_cold` gives pulse_peak 2.99% against 2%, from the 0.1 us
-pulse on 2 pF, with 0% on 50 pF. The same 2 pF deck with no edge on en (run by hand) rises 3.00% over the same
+pulse on 2 pF, with 0% on 50 pF. The same 2 pF deck with no edge on en (run separately) rises 3.00% over the same
 window and rings at 51 mV peak to peak by 600 us, which is the oscillation of the class-AB stage on 2 pF with
 1 uA of load (the design review, finding 30). The run starts from an operating point and the ring is still
 growing at the first pulse, so the level before that pulse lies below the ring's peak. The row stays unmet until
-the output stage is damped. disable_peak reads 0.63% on 2 pF at slow_cold for the same reason.
+the output stage is damped. disable_peak reads 0.63% on 2 pF at slow_cold for the same reason. With the stage damped, the same
+command reads pulse_peak 0% and disable_peak 0.002% at slow_cold (the circuit of commit 77b9643).
+
+## Class-AB stage rang under DC load
+
+With the enable and the redrawn core merged and the class-AB stage as first landed, `signoff sim
+signoff/vref.toml stability --corner tt -j 1` gave a least phase margin of -178.1 degrees and a least gain margin
+of -6.6 dB over the bench's cases, now that the bench reads every crossing, and `signoff sim signoff/vref.toml
+load_step --corner tt` left 35.2 mV peak to peak on 2 pF and 191.7 mV on 10 pF 100 us after a 0 to 1 uA and a
+0 to 5 uA step (the design review, finding 30). The pull-up's gate reached vdd only through XPcontrol's 15 nA,
+so the pull-up behaved as an inductance in series with the load capacitance. Each candidate below ran on a copy
+of the project with its own buffer netlist, by `signoff sim signoff/vref.toml BENCH --corner CORNERS -j 3`, with
+the extracted core; only the chosen one was committed.
+
+- Tie from gate to drive, one 30 um MIM unit (about 2 pF), on the resized stage: least gain margin 34.3 to 36.6
+  dB and phase margin 93.9 to 94.4 degrees at the three corners, but the least rejection to 10 MHz fell to 2.2 dB
+  at slow_cold (3.2 at tt, 3.7 at fast_hot) and the rejection at 10 kHz to 29.2 dB at slow_cold, under the
+  specification's 30 dB. The tie hands drive's supply ripple to the pull-up's gate-source voltage above a few
+  tens of kilohertz, as finding 45 estimated. Dropped.
+- Series R-C from gate to vdd, 16 kOhm and one MIM unit (1.8 pF), and 64 kOhm and one unit: gain margin 16.3
+  and 21.9 dB at tt, noise 67.1 and 67.0 uVrms at tt, but the 64 kOhm form left 17.0 dB of least rejection at
+  slow_cold against 20. With 16 kOhm and two units (3.6 pF) the noise was 69.1 uVrms at tt.
+- Series R-C from gate to vdd, 16 kOhm and four units (7.2 pF), chosen: gain margin 34.9 to 40.2 dB, phase
+  margin 89.6 to 94.4 degrees, ring at most 0.084 mV, least rejection 26.1 dB at slow_cold, psrr_1k 60.7 dB at
+  slow_cold, noise 68.2 uVrms at tt, and the brown-out overshoot at slow_cold 0.39% with a 20 ns step over each
+  event (first run of the resized stage). The capacitor keeps the gate referred to vdd at every frequency and
+  the resistor sets the gate's impedance at the resonance. It costs no current, but about 4 uVrms of noise at tt
+  against the same stage undamped (64.5 uVrms), which the other forms above did not recover.
+
+## Sink margin against the 6.5 uA row
+
+Scaling the class-AB stack and control devices to 20 um2 or more (finding 36) left the sink's spread at about
+0.06 uA (sigma of 30 samples at slow_cold, code 63, 1 uA of load), most of it from the bias current, whose sigma
+is 4.7% there and which every feed of the control copies. A mean near 1.2 uA at slow_cold is needed for every
+sample to stay above 1 uA. Each attempt below is a copy of the project run by `signoff sim signoff/vref.toml iq
+--corner tt` and `signoff sim signoff/vref.toml sink --corner slow_cold`, both with 30 samples.
+
+- Both control feeds (XPfeed and its copy) at 60 nA instead of 0.12 uA: 6.26 uA at tt, but XNO fell to 0.90 uA
+  at slow_cold in the stability bench and the noise rose to 70.8 uVrms at tt (noise bench), over the 70 row. The
+  n-side stack's and XNsink_p's noise reach out with a larger gain once XNcontrol runs at a lower current.
+- Both feeds at 0.10 uA, XNcontrol scaled with them: 6.43 uA at tt, but 7 of 30 samples under 1 uA at slow_cold
+  (least 0.964 uA).
+- Feeds at 0.12 uA, XNcontrol at W 6.2 and the limit's XPsense at L 16 (12 nA less): 6.48 uA at tt, least of 30 samples 1.019 uA at slow_cold, a mean near
+  1.14 uA.
+- The same with the input tail at two units instead of three: 6.25 uA at tt with noise 68.8 uVrms, but psrr_1k 55.8 dB at
+  slow_cold, 0.8 dB above its row.
+- Chosen: the tail at two and a half units (0.59 uA) and XNcontrol at W 6.6, which moves 0.12 uA from the first
+  stage to the sink; its figures are in the design notes.
+
+## Supply curve read a stale point at fast_hot
+
+`make plots` on commit cc35161 stopped at the supply curve: the curve_supply bench printed nan at fast_hot. Its DC
+sweep of the supply from zero stored points at 0.24 to 0.35 V with v(vdd) at 1.8 V and out near 0.1 V, the
+solution of another supply, left there by the solver's source stepping, and those points fell inside the bench's
+1.62 to 1.98 V window by their v(vdd) and failed its live check. A sweep down from 1.98 V to zero showed the same
+points under signoff's simulator settings (compatibility mode hsa), though not without them. The bench now
+sweeps down from 1.98 V to 0.8 V, which still holds the drop-out near 1.35 V, and any point whose supply is not
+the one the sweep set makes the bench print nan. The live check replaces the points below 1.62 V by each window's
+lower edge instead of lifting them by it, since out a few picovolts below zero failed the lifted check.

@@ -88,6 +88,10 @@ The figures are the 1.41 um runs. The 5.73 um runs give the same values to withi
 not move the core's headroom. The nsum sink meets its row at every corner. The ptop cascodes miss theirs at tt and
 fast_hot, where the least reading is at -40 C in every sample, so that row fails with either ladder.
 
+The core's ptop cascode reference was later redrawn as a pfet_01v8_lvt diode (the design review, finding 41). On
+that core the CI run on a clean clone of commit d35b2db gives the ptop cascodes at least 8.48 UT (fast_hot) and the
+nsum sink at least 4.68 UT (slow_cold) over 30 samples at every corner, and both rows are met.
+
 ## Other rows
 
 These runs were made on commit e068f34, whose buffer is still the class-A stage of commit 65032de. With the
