@@ -6,21 +6,29 @@ proc fail {message} {
     exit 1
 }
 
+# a file's lines, trimmed, without the empty ones
+proc read_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set kept {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line ne ""} {
+            lappend kept $line
+        }
+    }
+    return $kept
+}
+
 # read the case list that the stability bench wrote
 set folder [expr {$argc > 0 ? [lindex $argv 0] : $::env(SIGNOFF_DIR)}]
 set index [file join $folder loop_cases.txt]
-if {![file readable $index]} {
-    fail "cannot read $index"
-}
-set handle [open $index]
-set lines [split [read $handle] "\n"]
-close $handle
 set cases {}
-foreach line $lines {
-    set line [string trim $line]
-    if {$line eq ""} {
-        continue
-    }
+foreach line [read_lines $index] {
     if {![regexp {^(\S+)\s+([01])$} $line -> name live]} {
         fail "unreadable case line: $line"
     }
@@ -34,20 +42,10 @@ if {[llength $cases] == 0} {
 set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
 proc read_case {path} {
     global number
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] "\n"]
-    close $handle
     set points {}
     set previous_frequency 0.0
     set previous_phase ""
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
+    foreach line [read_lines $path] {
         if {![regexp "^($number)\\s+($number)\\s+($number)\$" $line -> frequency real imaginary]} {
             fail "unreadable line in $path: $line"
         }

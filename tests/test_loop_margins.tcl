@@ -3,33 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] benches loop_margins.tcl]
-set passed 0
-set failed 0
-
-proc run {case} {
-    global here script
-    set folder [file join $here cases $case]
-    set status [catch {exec tclsh $script $folder 2>@1} output]
-    return [list $status $output]
-}
-
-proc check {label condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass: $label"
-    } else {
-        incr failed
-        puts "FAIL: $label"
-    }
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $here harness.tcl]
 
 proc near {value target} {
     return [expr {[string is double -strict $value] && abs($value - $target) < 0.01}]

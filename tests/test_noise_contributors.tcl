@@ -3,33 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] benches noise_contributors.tcl]
-set passed 0
-set failed 0
-
-proc run {case} {
-    global here script
-    set path [file join $here cases $case]
-    set status [catch {exec tclsh $script $path 2>@1} output]
-    return [list $status $output]
-}
-
-proc check {label condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass: $label"
-    } else {
-        incr failed
-        puts "FAIL: $label"
-    }
-}
-
-proc figure {output name} {
-    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
-        return $value
-    }
-    return ""
-}
+source [file join $here harness.tcl]
 
 # known answer
 lassign [run noise_known.txt] status output
