@@ -342,3 +342,8 @@ project that covers it. Rows named there are the specification's rows in signoff
      - serious
      - .ci/run prints its own time at the end.
      - CI's time, printed by .ci/run (1155 s in the CI run on a clean clone of commit d35b2db).
+   * - 49
+     - Rejection and start-up figures named no load; 5 uA of DC load fails psrr_1k and psrr_min at slow_cold.
+     - moderate
+     - The documents name each figure's load and ask for a static DC load.
+     - None in the project; documents only.

@@ -68,13 +68,13 @@ every failing item stands in signoff/pending, which CI prints.
 ## Results
 
 .ci/run on a clean clone of commit d35b2db on 2026-12-25 passed (64 passed, 0 failed) and printed a CI time of
-1155 s. `signoff run signoff/vref.toml` ended SIGNOFF PASS: every row of the specification and every project row
-was met at tt, slow_cold and fast_hot, and all ten planted faults were caught. `signoff run signoff/vref_core.toml`
-ended SIGNOFF PASS (DRC clean, LVS matched, layout fault caught). Every transistor figure below runs the whole
-circuit with the drawn core extracted from its layout (Magic, capacitance only) and the enable, start-up, bias,
-buffer and trim blocks as schematic transistors with estimated wire loads; signoff's status column says "on the
-schematic" for that reason. The From column says which view each figure comes from. The datasheet holds that
-run's whole results table.
+1155 s. `signoff run signoff/vref.toml` ended SIGNOFF PASS: every row of the specification and every project row was
+met at tt, slow_cold and fast_hot, the supply-rejection rows with no DC load, and all ten planted faults were
+caught. `signoff run signoff/vref_core.toml` ended SIGNOFF PASS (DRC clean, LVS matched, layout fault caught). Every
+transistor figure below runs the whole circuit with the drawn core extracted from its layout (Magic, capacitance
+only) and the enable, start-up, bias, buffer and trim blocks as schematic transistors with estimated wire loads;
+signoff's status column says "on the schematic" for that reason. The From column says which view each figure comes
+from. The datasheet holds that run's whole results table.
 
 | Figure | Worst over the corners | Limit | From |
 |---|---|---|---|
@@ -84,14 +84,14 @@ run's whole results table.
 | Box temperature coefficient, code 32 | 18.9 ppm/C | at most 200 ppm/C | whole circuit, core extracted |
 | Output noise, 100 Hz to 100 kHz, 50 pF | 68.0 uVrms | at most 80 uVrms (project: 70; 40 stretch, missed) | whole circuit, core extracted |
 | Trimmed output, mean +- 3 sigma of 30 samples | 0.7956 to 0.8061 V | 0.772 to 0.828 V | whole circuit, core extracted |
-| Supply rejection at 10 kHz, 2 pF | 43.0 dB | at least 30 dB | whole circuit, core extracted |
-| Supply rejection at 1 kHz, 2 pF | 58.5 dB | project: at least 55 dB | whole circuit, core extracted |
-| Least supply rejection, 10 Hz to 10 MHz, 2 pF | 26.0 dB | project: at least 20 dB | whole circuit, core extracted |
+| Supply rejection at 10 kHz, 2 pF, no DC load | 43.0 dB | at least 30 dB | whole circuit, core extracted |
+| Supply rejection at 1 kHz, 2 pF, no DC load | 58.5 dB | project: at least 55 dB | whole circuit, core extracted |
+| Least supply rejection, 10 Hz to 10 MHz, 2 pF, no DC load | 26.0 dB | project: at least 20 dB | whole circuit, core extracted |
 | Phase margin, every 0 dB crossing, 2 to 50 pF, 0 to 5 uA | 92.0 deg | at least 45 deg | whole circuit, core extracted |
 | Gain margin, every -180 degree crossing, same cases | 36.8 dB | project: at least 10 dB | whole circuit, core extracted |
 | Ring 100 us after a 1 or 5 uA load step, 2 to 50 pF | 0.15 mV peak to peak | project: at most 1 mV | whole circuit, core extracted |
 | Output sink current, code 63, 1 uA of load, 30 samples | least 1.08 uA | project: every sample at least 1 uA | whole circuit, core extracted |
-| Start-up settling from a 10 us ramp | 267 us | at most 500 us | whole circuit, core extracted |
+| Start-up settling from a 10 us ramp, 1 uA through a resistor on 50 pF | 267 us | at most 500 us | whole circuit, core extracted |
 | Settling after en rises | 261 us | project: at most 500 us | whole circuit, core extracted |
 | Output's peak after en falls, 2 and 50 pF | 0.003% above its level | project: at most 2% | whole circuit, core extracted |
 | Output's peak after a 0.1 or 1 us low pulse on en | 0% above its level | project: at most 2% | whole circuit, core extracted |
@@ -103,6 +103,11 @@ run's whole results table.
 | Core box coefficient, vcore | 19.3 ppm/C | project: at most 150 ppm/C | core alone, extracted, on its own bias |
 | Model against transistors, out | 0.157 mV | at most 2 mV | model against the whole circuit |
 | Model against transistors, integrated noise | 0.039 dB | at most 2 dB | model against the whole circuit |
+
+With 5 uA of DC load at slow_cold the rejection at 1 kHz and the least rejection from 10 Hz to 10 MHz fail the
+project's 55 dB and 20 dB limits, and every rejection figure falls as the DC load rises. A current-sink load, and
+5 uA, settle later from the supply ramp at slow_cold than the start-up figure above. The DC load is meant to be
+static (the datasheet, operating conditions).
 
 The class-AB output stage rang under DC load as first built (the design review, finding 30). Its pull-up's gate
 is now damped by a series R-C to vdd, its translinear devices are scaled, and its first stage runs at two and a

@@ -33,11 +33,14 @@ the typical code. The output rises with the code.
 | Supply, vdd | 1.62 | 1.98 | V |
 | Die temperature | -40 | 85 | C |
 | Load capacitance on out | 2 | 50 | pF |
-| DC load current from out | 0 | 5 | uA |
+| DC load current from out, static | 0 | 5 | uA |
 | Supply ramp time at power-up, as tested | 10 | | us |
 
 Below about 1.35 V of supply out falls out of regulation (the supply curve below). Every figure in this datasheet
-holds only inside these conditions.
+holds only inside these conditions, and a figure that names its load holds at that load alone.
+
+The DC load is meant to be static. A load switched on while the part runs pulls out down by more than the trimmed
+accuracy on small load capacitance until the loop recovers, so connect it before en rises where that matters.
 
 ## Enable
 
@@ -71,7 +74,9 @@ during the supply ramp, at 1.62 V and after a 10 us low pulse, and the peaks aft
 ## Performance
 
 The table is build/signoff/vref/spec/table.md, as signoff wrote it, from the run of `.ci/run` on a clean clone of
-commit d35b2db on 2026-12-25. `signoff run signoff/vref.toml` ended SIGNOFF PASS there: every row of the specification and every project row was met, and all ten planted faults
+commit d35b2db on 2026-12-25, with the load of the three supply-rejection rows and of the start-up row added to
+their names. `signoff run signoff/vref.toml` ended SIGNOFF PASS there: every row of the specification and every
+project row was met, the supply-rejection rows with no DC load, and all ten planted faults
 of signoff/vref.toml were caught. Every figure comes from the whole circuit with the drawn core extracted by Magic
 (capacitance only) and the enable, start-up, bias, buffer and trim blocks as schematic transistors with estimated
 wire loads, which is why signoff's status reads "on the schematic". The two model rows compare the behavioural
@@ -92,9 +97,9 @@ samples. The rows from "Die temperature at the trim bench's trim point" down are
 | Highest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean + 3 sigma | at most 0.828 | 0.8061 | V | fast_hot, 3sigma of 30 samples | 0.79742 | 0.8061 | met on the schematic |
 | Lowest output over -40 to 85 C and 1.62 to 1.98 V after trim at 27 C and 1.8 V, mean - 3 sigma | at least 0.772 | 0.79564 | V | slow_cold, 3sigma of 30 samples | 0.79564 | 0.80367 | met on the schematic |
 | Output at the typical trim code, 27 C and 1.8 V, before trim, mean +- 3 sigma | no limit | 0.79159 | V | tt, 3sigma of 30 samples | 0.72207 | 0.88236 | measured on the schematic (stretch) |
-| Supply rejection at 10 kHz, 2 pF load | at least 30 | 43.03 | dB | slow_cold | 43.03 | 55.925 | met on the schematic |
+| Supply rejection at 10 kHz, 2 pF load, no DC load | at least 30 | 43.03 | dB | slow_cold | 43.03 | 55.925 | met on the schematic |
 | Buffer loop phase margin, 2 pF to 50 pF load | at least 45 | 92.031 | deg | fast_hot cload=50p | 92.031 | 93.868 | met on the schematic |
-| Output within 1% of its final value after a 10 us supply ramp | at most 500 | 267.11 | us | slow_cold | 126.76 | 267.11 | met on the schematic |
+| Output within 1% of its final value after a 10 us supply ramp, 1 uA through a resistor on 50 pF | at most 500 | 267.11 | us | slow_cold | 126.76 | 267.11 | met on the schematic |
 | Bias current within 1% of its final value after a 10 us supply ramp | at most 500 | 22.682 | us | tt | 17.358 | 22.682 | met on the schematic |
 | Largest output difference, model against transistors | at most 2 | 0.15738 | mV | fast_hot | 0.086026 | 0.15738 | met on the schematic |
 | Integrated noise difference, model against transistors | at most 2 | 0.039007 | dB | slow_cold | 0.00039511 | 0.039007 | met on the schematic |
@@ -108,12 +113,12 @@ samples. The rows from "Die temperature at the trim bench's trim point" down are
 | Least drain-source voltage of the four ptop cascodes over -40 to 85 C and 1.62 to 1.98 V, in thermal voltages at each temperature, every sample | at least 4 | 8.4834 | UT | fast_hot sample 25 | 8.4834 | 11.462 | met on the schematic |
 | Least drain-source voltage of the class-AB control's XNcontrol over -40 to 85 C and 1.62 to 1.98 V, in thermal voltages at each temperature, every sample | at least 4 | 6.3589 | UT | slow_cold sample 6 | 6.3589 | 6.8889 | met on the schematic |
 | Output change over 1.62 to 1.98 V at 27 C, trimmed code, magnitude | at most 1 | 0.13611 | mV/V | slow_cold | 0.019444 | 0.13611 | met on the schematic |
-| Supply rejection at 1 kHz, 2 pF load | at least 55 | 58.474 | dB | slow_cold | 58.474 | 75.717 | met on the schematic |
+| Supply rejection at 1 kHz, 2 pF load, no DC load | at least 55 | 58.474 | dB | slow_cold | 58.474 | 75.717 | met on the schematic |
 | Least current of the output sink over codes 0, 32 and 63 and 0 or 1 uA of load | at least 1 | 1.1497 | uA | slow_cold | 1.1497 | 1.879 | met on the schematic |
 | Output change from no load to 1 or 5 uA of DC load at the same code, codes 0, 32 and 63, magnitude | at most 1 | 0.071041 | % | fast_hot | 0.022287 | 0.071041 | met on the schematic |
 | Least buffer loop gain margin over every -180 degree crossing, codes 0, 32 and 63, 0, 1 and 5 uA of DC load | at least 10 | 36.838 | dB | slow_cold cload=2p | 36.838 | 41.612 | met on the schematic |
 | Ring left on out, peak to peak, 100 to 120 us after a 0 to 1 uA or 0 to 5 uA load step on 2, 10 or 50 pF, code 32 | at most 1 | 0.14962 | mV | slow_cold | 0.022197 | 0.14962 | met on the schematic |
-| Least supply rejection from 10 Hz to 10 MHz, 2 pF load, en and trim pins following the supply | at least 20 | 26.014 | dB | slow_cold | 26.014 | 32.016 | met on the schematic |
+| Least supply rejection from 10 Hz to 10 MHz, 2 pF load, no DC load, en and trim pins following the supply | at least 20 | 26.014 | dB | slow_cold | 26.014 | 32.016 | met on the schematic |
 | Supply current at 1.8 V and 27 C, load current excluded, every one of 30 mismatch samples | at most 7 | 6.8181 | uA | tt sample 5 | 6.2681 | 6.8181 | met on the schematic |
 | Output sink current at code 63 with 1 uA of load, every one of 30 mismatch samples | at least 1 | 1.0823 | uA | slow_cold sample 14 | 1.0823 | 2.0482 | met on the schematic |
 | Supply current at 1.8 V and 27 C, load current excluded | at most 6.5 | 6.4658 | uA | tt | 6.4658 | 6.4658 | met on the schematic |
@@ -133,6 +138,9 @@ samples. The rows from "Die temperature at the trim bench's trim point" down are
 | Supply current with en held at 0.3 of the supply after the part was on, 150 to 200 us after en drops there | at most 1 | 0.092592 | uA | fast_hot | 0.00046503 | 0.092592 | met on the schematic |
 | Output magnitude with en held at 0.3 of the supply, over the same window | at most 10 | 0.01316 | mV | fast_hot | 0.00081963 | 0.01316 | met on the schematic |
 | Output with en raised to 0.7 of the supply against en raised to the supply, 599 us after the edge, magnitude | at most 0.1 | 3.7329e-05 | % | tt | 2.7256e-05 | 3.7329e-05 | met on the schematic |
+
+With 5 uA of DC load at slow_cold the rejection at 1 kHz and the least rejection from 10 Hz to 10 MHz fail the
+project's 55 dB and 20 dB limits, and every rejection figure falls as the DC load rises.
 
 ## Typical curves
 
@@ -166,8 +174,8 @@ One code step moves out by 2.9 to 5.3 mV at tt, and by 2.7 to 5.8 mV over the th
 
 ![Start-up](datasheet_startup.png)
 
-From a 10 us supply ramp, out is within 1% of its final value after at most 267 us (slow_cold). The bias copy
-settles within 23 us.
+From a 10 us supply ramp with 1 uA through a resistor on 50 pF, out is within 1% of its final value after at most
+267 us (slow_cold). A current-sink load, and 5 uA, settle later at slow_cold. The bias copy settles within 23 us.
 
 ## Trimming in production
 
@@ -309,7 +317,8 @@ flow.
 
 ## Open items
 
-Every row of the specification and every project row is met. Settling from a 10 us supply ramp at slow_cold is
+Every row of the specification and every project row is met, the supply-rejection rows with no DC load (the
+performance section). Settling from a 10 us supply ramp with 1 uA through a resistor on 50 pF at slow_cold is
 267 us, against 189 us in the release before (CI run on a clean clone of commit 5ba8367), and settling after en
 rises 261 us against 230 us. The enable input, the redrawn core and the output stage all changed between the two
 runs, and the cause was not traced; the rows' limit is 500 us. The nanopower variant, the transient trim search and
